@@ -1,0 +1,35 @@
+# Coemix
+PYTHON ?= python3
+CELLS_GDS = build/gds/coemix_quad.gds build/gds/coemix_quad_small.gds build/gds/coemix_guard_ring.gds
+
+.PHONY: all layouts layout-check wire-lvs test signoff check clean
+
+all: layouts
+
+# Build netlists, Magic Tcl and GDS of the reference cells
+layouts:
+	$(PYTHON) -m coemix.build --out build
+
+# Check centroids, end dummies and ring closure on the GDS
+layout-check:
+	$(PYTHON) -m coemix.layout_checks $(CELLS_GDS)
+
+# Stand in for signoff's LVS on the bare guard ring
+wire-lvs:
+	$(PYTHON) -m coemix.wire_lvs coemix_guard_ring
+
+test:
+	$(PYTHON) -m pytest -q
+
+signoff:
+	signoff run signoff/primitives.toml
+	signoff run signoff/mixer.toml
+
+check: all
+	$(PYTHON) -m pytest -q
+	$(MAKE) layout-check wire-lvs
+	signoff run signoff/primitives.toml
+	signoff run signoff/mixer.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,71 @@
+# Build netlists and layouts
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+from .cells import REFERENCE
+
+
+def magic_rc():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SystemExit("PDK_ROOT is not set")
+    rc = Path(root) / os.environ.get("PDK", "sky130A") / "libs.tech/magic/sky130A.magicrc"
+    if not rc.is_file():
+        raise SystemExit(f"no Magic startup file at {rc}")
+    return rc
+
+
+def write_views(cells, out):
+    for sub in ("spice", "tcl", "gds", "mag"):
+        (out / sub).mkdir(parents=True, exist_ok=True)
+    for name, cell in cells.items():
+        (out / "spice" / f"{name}.spice").write_text(cell.netlist())
+        gds = (out / "gds" / f"{name}.gds").resolve()
+        script = cell.tcl() + f"save {name}\ngds write {gds}\n"
+        (out / "tcl" / f"{name}.tcl").write_text(script)
+        print(f"wrote {name} netlist and Tcl", flush=True)
+
+
+def draw(names, out):
+    """Run each cell's Tcl in its own batch Magic and check that the GDS appeared."""
+    rc = magic_rc()
+    failed = []
+    for name in names:
+        gds = out / "gds" / f"{name}.gds"
+        gds.unlink(missing_ok=True)
+        script = (out / "tcl" / f"{name}.tcl").resolve()
+        driver = out / "mag" / f"draw_{name}.tcl"
+        driver.write_text(f"source {script}\nquit -noprompt\n")
+        result = subprocess.run(
+            ["magic", "-dnull", "-noconsole", "-rcfile", str(rc), driver.name],
+            cwd=out / "mag", capture_output=True, text=True, timeout=600,
+        )
+        (out / "mag" / f"{name}.log").write_text(result.stdout + result.stderr)
+        if result.returncode or not gds.is_file() or gds.stat().st_size == 0:
+            failed.append(name)
+            print(f"FAIL {name}: Magic wrote no GDS, see {out}/mag/{name}.log", flush=True)
+        else:
+            print(f"drew {name} into {gds}", flush=True)
+    return failed
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Build the reference cells' netlists and layouts")
+    parser.add_argument("--out", default="build", type=Path)
+    parser.add_argument("cells", nargs="*", help="cells to build (default: all)")
+    args = parser.parse_args(argv)
+    names = args.cells or list(REFERENCE)
+    unknown = [n for n in names if n not in REFERENCE]
+    if unknown:
+        parser.error(f"unknown cells: {' '.join(unknown)}")
+    cells = {n: REFERENCE[n] for n in names}
+    write_views(cells, args.out)
+    failed = draw(names, args.out)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,3 @@
+* {{ name }}
+.subckt {{ name }} {{ ports | join(" ") }}
+.ends {{ name }}

@@ -1,0 +1,44 @@
+# Coemix
+
+Coemix is a Python library of SKY130 analog layout primitives and of the blocks built from them. Each primitive is a parameterised cell with three outputs: a Jinja2 SPICE subcircuit for LVS, Magic Tcl that draws it, and its port list. The first block is the 0.6 V resistor-extended triode mixer of the paper A Very Low Voltage Mixer for Baseband Wireless Sensor Applications. A bootstrapped-switch sample-and-hold follows.
+
+| Primitive | Status |
+|---|---|
+| cross-coupled MOS quad, common-centroid, with end dummies, optionally in an isolated p-well | built |
+| guard ring (p-tap, or n-tap in its own n-well) | built |
+| interdigitated res_xhigh_po array | not built |
+| differential pair, current mirror | not built |
+
+## Getting started
+
+After a fresh clone, these two commands build and test everything:
+
+    make          # every netlist and layout from source, into build/
+    make check    # pytest, the geometric checks and every signoff run
+
+You need Magic, netgen, ngspice and KLayout on the PATH, the sky130A kit under `$PDK_ROOT`, and Python 3.11 with the packages of `pyproject.toml` (`python3 -m pip install ".[test]"`). `.ci/run` installs the packages and runs both commands.
+
+## Sign-off
+
+Coemix needs the `signoff` command. It judges DRC, LVS, extraction, the specification rows and the planted faults of each configuration in `signoff/`:
+
+    signoff run signoff/primitives.toml
+    signoff run signoff/mixer.toml
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failures that are all listed in `signoff/pending`, each with its reason, and that list is printed at the end of every CI run. The files `signoff/*.limits.toml` are locked copies of the specification and are never edited.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| coemix/primitives/ | the quad and the guard ring |
+| coemix/templates/ | Jinja2 SPICE templates |
+| coemix/cells.py | the reference cells that `signoff/primitives.toml` judges |
+| coemix/build.py | writes netlists and Tcl and runs Magic |
+| coemix/layout_checks.py | common centroid, end dummies and ring closure on the GDS |
+| coemix/wire_lvs.py | the LVS that stands in for signoff on a cell with no device |
+| benches/ | ngspice decks |
+| tests/ | pytest, with inputs in tests/cases and planted faults in tests/faults |
+| doc/ | design review table and reports |
+
+Note that the Python packages are the ones the specification names. KLayout's Python module comes from PyPI as `klayout`.
