@@ -1,6 +1,7 @@
 # Coemix
 PYTHON ?= python3
-CELLS_GDS = build/gds/coemix_quad.gds build/gds/coemix_quad_small.gds build/gds/coemix_guard_ring.gds
+CELLS = coemix_quad coemix_quad_small coemix_quad_rows4 coemix_guard_ring
+CELLS_GDS = $(CELLS:%=build/gds/%.gds)
 
 .PHONY: all layouts layout-check wire-lvs test signoff check clean
 

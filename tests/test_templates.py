@@ -88,3 +88,10 @@ def test_guard_ring_netlist():
 def test_guard_ring_rejects_bad_parameters(kwargs):
     with pytest.raises(ValueError):
         GuardRing(**kwargs).layout()
+
+
+def test_makefile_lists_every_reference_cell():
+    from pathlib import Path
+    text = Path(__file__).resolve().parent.parent.joinpath("Makefile").read_text()
+    line = next(l for l in text.splitlines() if l.startswith("CELLS ="))
+    assert sorted(line.split("=")[1].split()) == sorted(REFERENCE)

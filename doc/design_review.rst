@@ -1,0 +1,54 @@
+Design review
+=============
+
+This table keeps the findings of the design review of the mixer architecture and of later plan reviews. Each row gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. Where that test is not built yet, the row says so, and its key in ``signoff/pending`` keeps it open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The quad's common-mode current (about 0.4 µA at the LO zero crossing, 2.7 µA on average and 5.4 µA at the peaks per virtual ground) through R_F alone drops V± into triode, and rejection, bandwidth and offset fail together.
+     - high
+     - The op-amp holds V± near 0.2 V with an input common-mode loop that supplies the quad's current from matched, degenerated sources.
+     - Not built yet (``coemix:review:1``): a schematic bench of quad, R_F and op-amp that prints the lowest V± − V_C at every corner, then the mix, ac and dc rows.
+   * - 2
+     - A two-stage Miller op-amp has no bias window at 0.6 V: its nfet_01v8_lvt second stage needs 0.47 to 0.52 V of gate-source voltage.
+     - high
+     - The topology is chosen from a headroom budget at fs 27 °C and at ss and sf 0 °C with 0.57 V before sizing.
+     - Not built yet (``coemix:review:2``): the op-amp bench that prints every device's drain-source voltage against 4φt.
+   * - 3
+     - Biasing everything from φt/R takes the supply current past 150 µA at 85 °C with low resistors.
+     - high
+     - Every budget is set at its worst crossing, at most 90 µA at tt, and only the tuning loop's target follows φt/R.
+     - Not built yet (``coemix:review:3``): the supply_current row at the five corners and the hot crossing at 0.63 V with low resistors.
+   * - 4
+     - A 25 MHz op-amp leaves 37° to 56° of phase margin in the R_F loop with the real input capacitance.
+     - medium
+     - The target comes from the loop: about 60 MHz at tt and at least 43 MHz at the slowest corner, or at most 3 dB of peaking with 2.5 MHz everywhere.
+     - Not built yet (``coemix:review:4``): a loop-gain run at every corner and the bandwidth row.
+   * - 5
+     - The ac bench held the LO at +0.2 V, half its peak, and read a bandwidth two to three times too high.
+     - medium
+     - The ac and noise benches hold lo_p at VDD/2 + 0.2 V and lo_n at VDD/2 − 0.2 V, derived from the supply.
+     - Not built yet (``coemix:review:5``): a test of the rendered benches' source levels, and the bandwidth row.
+   * - 6
+     - With the LO stopped, the offset bench reads a quad VT shift at a third, and an op-amp offset at a fourteenth, of its running value.
+     - medium
+     - offset_mv is the mean of out_p − out_n over two LO periods with the LO running and no rf tone.
+     - Not built yet (``coemix:review:6``): the offset row and a planted VT shift that the running bench reads at several times the stopped value.
+   * - 7
+     - Opening one R_G lowers the gain only from 0.90 to about 0.48 V/V, so a slightly larger R_F hides it.
+     - medium
+     - Both R_G return to vss through one shared strap, and the planted fault cuts it. The one-sided cut stays a listed case with its gain.
+     - Not built yet (``coemix:review:7``, ``coemix:fault:rg_strap_open``, ``coemix:case:rg_one_side``).
+   * - 8
+     - Without drawn junction areas, one device at ff 0 °C and vbody 0.55 V drew 4.4 µA of body current, and the study's nulls near 0.6 V were artefacts.
+     - medium
+     - Every MOS line carries as, ad, ps and pd from its finger geometry, and vbody is clamped near 0.45 V.
+     - ``tests/test_templates.py`` checks the junction parameters on every rendered MOS line. The cold-corner run that prints vbody and the body current is not built yet (``coemix:review:8``).

@@ -1,0 +1,121 @@
+The quad and the guard ring
+===========================
+
+The quad is the mixer's cross-coupled core: four nfet_01v8 devices that connect the C nodes to the virtual grounds under the control of the LO.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Drain
+     - Gate
+     - Source
+   * - M1
+     - vp
+     - lop
+     - cp
+   * - M2
+     - vn
+     - lon
+     - cp
+   * - M3
+     - vp
+     - lon
+     - cn
+   * - M4
+     - vn
+     - lop
+     - cn
+
+Placement
+---------
+
+Every row is one continuous diffusion. Its fingers follow the group M1 M2 M4 M3 M3 M4 M2 M1, so the diffusion runs vp cp vn cn vp cn vn cp vp and each group starts and ends on vp. A group is symmetric about its own centre, so every device's centroid lies on the row centre, and every row holds the same share of each device, so the centroids also meet in y. Each row ends in a dummy finger at both ends, with both diffusions on vp and its gate on the body net.
+
+The C nets leave each row upwards and the V nets downwards, on metal1 strips to metal2 buses. The gates are contacted on li buses above and below the row. Rows alternate which LO gate is contacted on top, so lop and lon see the same routing over the array. The buses reach metal3 spines on both sides of the array, where the ports are labelled.
+
+You choose the cell with these parameters.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Meaning
+   * - w, l
+     - finger width and gate length in µm
+   * - fingers
+     - fingers per device; fingers/rows must be even
+   * - rows
+     - number of rows
+   * - isolated
+     - the quad sits in a deep n-well with its own p-well
+
+An isolated quad has three rings: a p-tap ring inside the p-well (port vbody, the devices' body), an n-tap ring in an n-well that straddles the deep n-well edge (port vdd), and an outer p-tap ring on the substrate (port vss). A quad that is not isolated has one p-tap ring on vss, which is then its body.
+
+The guard ring is a closed ring of p-tap, or of n-tap in an n-well, around a given box, with contacts, li and metal1 on every side and its port labelled on metal1.
+
+Reference cells
+---------------
+
+``signoff/primitives.toml`` judges these cells, built by ``make`` from ``coemix/cells.py``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Parameters
+   * - coemix_quad
+     - 12 fingers of 11 µm by 1.1 µm per device in 2 rows, isolated (the study's design point)
+   * - coemix_quad_small
+     - 2 fingers of 2 µm by 0.5 µm per device in 1 row, not isolated
+   * - coemix_quad_rows4
+     - 8 fingers of 3 µm by 0.5 µm per device in 4 rows, isolated
+   * - coemix_guard_ring
+     - p-tap ring around a 10 µm square, port vss
+
+The body of the isolated devices
+--------------------------------
+
+The plan's first risk was that Magic might not extract an nfet_01v8 in the isolated p-well with vbody as its body. It does. The schematic puts vbody on the body terminal of all 52 fingers of coemix_quad, and in ``signoff run signoff/primitives.toml`` the lvs item for coemix_quad reads "52 devices and 9 ports match", so netgen matched the layout's p-well to the port vbody through the four-terminal devices. The flat netlist that signoff extracts (``build/signoff/primitives/cells/coemix_quad/flat.spice``) shows the same node on the body of every device, and a capacitance of about 0.24 pF from that node to the n-well ring, which is the p-well to deep n-well junction.
+
+Tuning range
+------------
+
+The quad_tuning bench holds the gates at VDD/2, the C nodes at 30 mV and the virtual grounds at 0.2 V, and measures the C-node conductance 2·g0 with vbody at 0 V and at 0.45 V, the ends of the tuning loop's range. It divides each by the target G/k, with G = 1/R_S + 1/R_G at 200 kΩ and 10 kΩ and ln k = 1.9. The rows tuning_low (at most 1) and tuning_high (at least 1) require the target to lie inside the range at every corner, so the loop never needs to leave it. The two extra corners ff_hot_high and fs_hot_high run at 85 °C and 0.63 V, where the LO common mode is highest.
+
+The figures below are from ``signoff sim signoff/primitives.toml quad_tuning`` on the extracted coemix_quad.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tune_low
+     - tune_high
+   * - tt
+     - 0.046
+     - 1.93
+   * - ss
+     - 0.030
+     - 1.38
+   * - ff
+     - 0.070
+     - 2.70
+   * - sf
+     - 0.097
+     - 3.51
+   * - fs
+     - 0.022
+     - 1.06
+   * - ff_hot_high
+     - 0.65
+     - 12.5
+   * - fs_hot_high
+     - 0.25
+     - 6.79
+
+Note that fs at 27 °C has only 6% of margin at the top of the range. The target here uses nominal resistors, so the resistor corners, which move G, are not yet part of this row. The mixer core's bench will hold the real R_S and R_G.
+
+Geometric checks
+----------------
+
+Extraction cannot see three properties, so ``make layout-check`` reads the GDS with KLayout and checks them: each device's gate-area centroid lies on the array centre within one grid step, every row of fingers ends in a dummy, and every guard ring is closed. Devices are told apart by their connectivity, never by the generator's intent. The bare guard ring has no device, so signoff's lvs cannot judge it, and ``make wire-lvs`` stands in (see ``signoff/pending``).
