@@ -1,0 +1,419 @@
+# Layout geometry checks
+import argparse
+import math
+import sys
+from collections import defaultdict
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import klayout.db as db
+
+GRID = 0.005
+DBU = 0.001
+TOLERANCE = 1e-6
+GDS_HEADER = b"\x00\x06\x00\x02"
+REPORT_LIMIT = 20
+
+# GDS layers of Magic's sky130 output
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+LI1 = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+VIA1 = (68, 44)
+MET2 = (69, 20)
+VIA2 = (69, 44)
+MET3 = (70, 20)
+LABELS = {(67, 5): LI1, (68, 5): MET1, (69, 5): MET2, (70, 5): MET3}
+
+# Contacts and the conductors they join, with "sd" for diffusion outside the gates
+VIAS = [
+    (LICON, ("sd", TAP, POLY, LI1)),
+    (MCON, (LI1, MET1)),
+    (VIA1, (MET1, MET2)),
+    (VIA2, (MET2, MET3)),
+]
+
+
+class LayoutError(Exception):
+    """A layout file that cannot be checked."""
+
+
+@dataclass(frozen=True)
+class Finger:
+    """One poly finger over diffusion: gate bounds in um, its nets and its island."""
+    x0: float
+    y0: float
+    x1: float
+    y1: float
+    gate: str
+    source: str
+    drain: str
+    island: int
+
+    @property
+    def dummy(self):
+        return self.source == self.drain
+
+    @property
+    def device(self):
+        return (self.gate, tuple(sorted((self.source, self.drain))))
+
+    @property
+    def area(self):
+        return (self.x1 - self.x0) * (self.y1 - self.y0)
+
+    @property
+    def centre(self):
+        return ((self.x0 + self.x1) / 2, (self.y0 + self.y1) / 2)
+
+
+@dataclass(frozen=True)
+class Violation:
+    message: str
+    x: float
+    y: float
+
+    def __str__(self):
+        return f"{self.message} at ({self.x:.3f}, {self.y:.3f})"
+
+
+@dataclass
+class Extraction:
+    cell: str
+    fingers: list = field(default_factory=list)
+    taps: list = field(default_factory=list)
+
+
+def device_name(device):
+    gate, (first, second) = device
+    return f"gate {gate} on {first}/{second}"
+
+
+# Common centroid
+
+def devices_of(fingers):
+    devices = defaultdict(list)
+    for finger in fingers:
+        if not finger.dummy:
+            devices[finger.device].append(finger)
+    return devices
+
+
+def arrays_of(devices):
+    """Devices grouped by the diffusion islands they share, directly or through others."""
+    by_island = defaultdict(set)
+    for device, members in devices.items():
+        for finger in members:
+            by_island[finger.island].add(device)
+
+    arrays = []
+    seen = set()
+    for start in sorted(devices):
+        if start in seen:
+            continue
+        group, stack = set(), [start]
+        while stack:
+            device = stack.pop()
+            if device in group:
+                continue
+            group.add(device)
+            for finger in devices[device]:
+                stack.extend(by_island[finger.island] - group)
+        seen |= group
+        arrays.append(sorted(group))
+    return arrays
+
+
+def centroid(fingers):
+    area = sum(f.area for f in fingers)
+    x = sum(f.area * f.centre[0] for f in fingers) / area
+    y = sum(f.area * f.centre[1] for f in fingers) / area
+    return x, y
+
+
+def check_common_centroid(fingers):
+    devices = devices_of(fingers)
+    violations = []
+    for array in arrays_of(devices):
+        if len(array) < 2:
+            continue
+        members = [f for device in array for f in devices[device]]
+        centre_x = (min(f.x0 for f in members) + max(f.x1 for f in members)) / 2
+        centre_y = (min(f.y0 for f in members) + max(f.y1 for f in members)) / 2
+
+        # collect devices off the centre by more than a grid step
+        off = []
+        for device in array:
+            x, y = centroid(devices[device])
+            dx, dy = x - centre_x, y - centre_y
+            if abs(dx) > GRID + TOLERANCE or abs(dy) > GRID + TOLERANCE:
+                off.append((round(math.hypot(dx, dy), 6), device, x, y, dx, dy))
+        if not off:
+            continue
+
+        # break distance ties by name so the report does not depend on finger order
+        off.sort(key=lambda item: (-item[0], item[1]))
+        distance, device, x, y, dx, dy = off[0]
+        violations.append(Violation(
+            f"{len(off)} of {len(array)} devices off the array centre ({centre_x:.3f}, {centre_y:.3f}), "
+            f"worst is {device_name(device)} by {distance:.3f} um (dx {dx:+.3f}, dy {dy:+.3f})",
+            x, y))
+    return violations
+
+
+# End dummies
+
+def check_end_dummies(fingers):
+    islands = defaultdict(list)
+    for finger in fingers:
+        islands[finger.island].append(finger)
+
+    violations = []
+    for island, members in sorted(islands.items()):
+        if len(members) < 2:
+            continue
+
+        # order along the direction in which the fingers spread most
+        xs = [f.centre[0] for f in members]
+        ys = [f.centre[1] for f in members]
+        axis = 0 if max(xs) - min(xs) >= max(ys) - min(ys) else 1
+        members = sorted(members, key=lambda f: (f.centre[axis], f.centre[1 - axis]))
+
+        for end, finger in (("first", members[0]), ("last", members[-1])):
+            if not finger.dummy:
+                violations.append(Violation(
+                    f"island {island}: {end} finger ({device_name(finger.device)}) is not a dummy",
+                    *finger.centre))
+    return violations
+
+
+# Guard rings
+
+def tap_region(taps):
+    """Merged tap shapes from polygons, boxes or (x0, y0, x1, y1) tuples in um."""
+    region = db.Region()
+    for shape in taps:
+        if isinstance(shape, db.DPolygon):
+            polygon = shape
+        elif isinstance(shape, db.DBox):
+            polygon = db.DPolygon(shape)
+        else:
+            polygon = db.DPolygon(db.DBox(*shape))
+        region.insert(polygon.to_itype(DBU))
+    return region.merged()
+
+
+def gap_centre(polygon):
+    """Centre of the largest piece that closes an open ring, or of its box if none does."""
+    ring = db.Region(polygon)
+    for size in (100, 250, 500, 1000, 2500, 5000):
+        closed = ring.sized(size).sized(-size)
+        if any(p.holes() for p in closed.each()):
+            pieces = list((closed - ring).each())
+            if pieces:
+                return max(pieces, key=lambda p: p.area()).bbox().center()
+    return polygon.bbox().center()
+
+
+def check_guard_rings(fingers, taps):
+    violations = []
+    holes = []
+    for polygon in tap_region(taps).each():
+        box = polygon.bbox()
+        if 2 * polygon.area() >= box.area():
+            continue
+        if polygon.holes():
+            holes += [db.Region(db.Polygon(list(polygon.each_point_hole(h)))) for h in range(polygon.holes())]
+            continue
+        gap = gap_centre(polygon)
+        violations.append(Violation(
+            f"tap ring in box ({box.left * DBU:.3f}, {box.bottom * DBU:.3f}) to "
+            f"({box.right * DBU:.3f}, {box.top * DBU:.3f}) is open",
+            gap.x * DBU, gap.y * DBU))
+
+    # report unguarded fingers once per island
+    outside = defaultdict(list)
+    islands = defaultdict(int)
+    for finger in fingers:
+        islands[finger.island] += 1
+        gate = db.Region(db.DBox(finger.x0, finger.y0, finger.x1, finger.y1).to_itype(DBU))
+        if not any(not gate.inside(hole).is_empty() for hole in holes):
+            outside[finger.island].append(finger)
+    for island, members in sorted(outside.items()):
+        violations.append(Violation(
+            f"island {island}: {len(members)} of {islands[island]} fingers lie outside every closed tap ring",
+            *members[0].centre))
+    return violations
+
+
+# GDS reading and extraction
+
+def read_layout(path):
+    path = Path(path)
+    if not path.exists():
+        raise LayoutError(f"{path}: no such file")
+    if not path.is_file():
+        raise LayoutError(f"{path}: not a file")
+    with path.open("rb") as stream:
+        head = stream.read(len(GDS_HEADER))
+    if not head:
+        raise LayoutError(f"{path}: empty file")
+    if head != GDS_HEADER:
+        raise LayoutError(f"{path}: not a GDSII stream")
+
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise LayoutError(f"{path}: unreadable GDS ({str(error).split(' in Layout.read')[0]})") from None
+
+    tops = list(layout.top_cells())
+    if not tops:
+        raise LayoutError(f"{path}: no top cell")
+    if len(tops) > 1:
+        names = ", ".join(c.name for c in tops)
+        raise LayoutError(f"{path}: {len(tops)} top cells ({names}), expected one")
+    top = tops[0]
+    top.flatten(-1, True)
+    if top.bbox().empty():
+        raise LayoutError(f"{path}: top cell {top.name} is empty")
+    return layout, top
+
+
+def net_names(circuit):
+    """A name per net that is unique even where separate nets carry the same label."""
+    nets = list(circuit.each_net())
+    count = defaultdict(int)
+    for net in nets:
+        count[net.expanded_name()] += 1
+    return {net.cluster_id: net.expanded_name() if count[net.expanded_name()] == 1
+            else f"{net.expanded_name()}#{net.cluster_id}" for net in nets}
+
+
+def extract(path):
+    """Fingers and merged tap shapes of a GDS file's flattened top cell."""
+    layout, top = read_layout(path)
+    dbu = layout.dbu
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+    l2n.threads = 1
+
+    # layers, with diffusion split at the gates
+    layers = {}
+    for number in (DIFF, TAP, POLY, LICON, LI1, MCON, MET1, VIA1, MET2, VIA2, MET3):
+        layers[number] = l2n.make_layer(layout.layer(*number), "%d/%d" % number)
+    diff, poly = layers[DIFF], layers[POLY]
+    gate = poly & diff
+    layers["sd"] = diff - poly
+    l2n.register(gate, "gate")
+    l2n.register(layers["sd"], "sd")
+
+    # one device per gate shape, never combined
+    extractor = db.DeviceExtractorMOS3Transistor("MOS")
+    l2n.extract_devices(extractor, {"SD": layers["sd"], "G": gate, "P": poly})
+
+    # connectivity and labels
+    for name in layers:
+        if name != DIFF:
+            l2n.connect(layers[name])
+    for via, conductors in VIAS:
+        for conductor in conductors:
+            l2n.connect(layers[via], layers[conductor])
+    for text, conductor in LABELS.items():
+        l2n.connect(layers[conductor], l2n.make_text_layer(layout.layer(*text), "%d/%d" % text))
+    l2n.extract_netlist()
+
+    # refuse gates the extractor skipped, since the checks would never see them
+    problems = [str(entry) for entry in l2n.each_log_entry()
+                if entry.severity in (db.Severity.Warning, db.Severity.Error)]
+    if problems:
+        raise LayoutError(f"{path}: device extraction reported problems ({len(problems)}), first: {problems[0]}")
+
+    # islands of diffusion
+    islands = list(db.Region(top.begin_shapes_rec(layout.layer(*DIFF))).merged().each())
+
+    fingers = []
+    circuit = l2n.netlist().top_circuit()
+    devices = list(circuit.each_device()) if circuit else []
+    names = net_names(circuit) if circuit else {}
+    for device in devices:
+        terminal = {t.name: t.id() for t in device.device_class().terminal_definitions()}
+        nets = {}
+        for name, index in terminal.items():
+            net = device.net_for_terminal(index)
+            nets[name] = names[net.cluster_id] if net else f"open-{name}-{device.id()}"
+
+        # gate shapes and the island under them
+        shapes = db.Region()
+        for region in l2n.shapes_of_terminal(device.terminal_ref(terminal["G"])).values():
+            shapes += region
+        box = shapes.bbox()
+        island = next((i for i, polygon in enumerate(islands)
+                       if polygon.bbox().overlaps(box) and not (db.Region(polygon) & shapes).is_empty()), -1)
+        fingers.append(Finger(box.left * dbu, box.bottom * dbu, box.right * dbu, box.top * dbu,
+                              nets["G"], nets["S"], nets["D"], island))
+
+    taps = [p.to_dtype(dbu) for p in db.Region(top.begin_shapes_rec(layout.layer(*TAP))).merged().each()]
+    return Extraction(top.name, sorted(fingers, key=lambda f: (f.island, f.x0, f.y0)), taps)
+
+
+def extract_fingers(path):
+    return extract(path).fingers
+
+
+# Command line
+
+CHECKS = [
+    ("common_centroid", lambda found: check_common_centroid(found.fingers)),
+    ("end_dummies", lambda found: check_end_dummies(found.fingers)),
+    ("guard_rings", lambda found: check_guard_rings(found.fingers, found.taps)),
+]
+FINGER_CHECKS = {"common_centroid", "end_dummies"}
+
+
+def check_file(path):
+    """Print a line per check and return the number of failed checks."""
+    found = extract(path)
+    print(f"{path}: top cell {found.cell}, {len(found.fingers)} MOS fingers, "
+          f"{len(found.taps)} tap shapes")
+    failed = 0
+    for name, check in CHECKS:
+        if name in FINGER_CHECKS and not found.fingers:
+            print(f"PASS {name} check (no MOS fingers, nothing to check)")
+            continue
+        violations = check(found)
+        if not violations:
+            print(f"PASS {name} check")
+            continue
+        failed += 1
+        for violation in violations[:REPORT_LIMIT]:
+            print(f"FAIL {name} check: {violation}")
+        if len(violations) > REPORT_LIMIT:
+            print(f"FAIL {name} check: {len(violations) - REPORT_LIMIT} more not shown")
+    return failed
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Check common centroid, end dummies and guard rings in GDS files")
+    parser.add_argument("files", nargs="+", type=Path, help="GDS files")
+    args = parser.parse_args(argv)
+
+    status = 0
+    for path in args.files:
+        try:
+            if check_file(path):
+                status = max(status, 1)
+        except LayoutError as error:
+            print(f"ERROR {error}", file=sys.stderr, flush=True)
+            status = 2
+        except RuntimeError as error:
+            print(f"ERROR {path}: checks could not run ({error})", file=sys.stderr, flush=True)
+            status = 2
+        sys.stdout.flush()
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

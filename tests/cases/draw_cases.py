@@ -1,0 +1,171 @@
+# Synthetic check cases
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+DIFF = (65, 20)
+TAP = (65, 44)
+POLY = (66, 20)
+LICON = (66, 44)
+LI1 = (67, 20)
+MCON = (67, 44)
+MET1 = (68, 20)
+LI1_LABEL = (67, 5)
+MET1_LABEL = (68, 5)
+
+# Row geometry (um)
+WIDTH = 2.0
+LENGTH = 0.5
+COLUMN = 0.5
+PITCH = LENGTH + COLUMN
+CONTACT = 0.17
+STRIP = 0.4
+GATE_BUS = 0.6
+GATE_BUS_PITCH = 0.5
+BUS = 0.4
+RING = 0.41
+RING_MARGIN = 1.0
+RING_GAP = 0.27
+
+GATES = {"A": "ga", "B": "gb", "C": "gc", "D": "gd"}
+ROW = "ABCDDCBA"
+
+CASES = {
+    "centroid_pass": {},
+    "centroid_swapped": {"row": "BACDDCBA"},
+    "no_first_dummy": {"first_dummy": False},
+    "no_last_dummy": {"last_dummy": False},
+    "ring_gap": {"ring_gap": RING_GAP},
+    "split_drain_bus": {"split_drain": True},
+}
+
+
+class Drawing:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.cell.shapes(self.layout.layer(*layer)).insert(db.DBox(x0, y0, x1, y1))
+
+    def square(self, layer, x, y, size=CONTACT):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, layer, text, x, y):
+        self.cell.shapes(self.layout.layer(*layer)).insert(db.DText(text, x, y))
+
+    def write(self, path):
+        self.layout.write(str(path))
+
+
+def column_nets(fingers):
+    """Source and drain net of every column, toggling across each device finger."""
+    nets = ["s"]
+    for finger in fingers:
+        if finger == "dummy":
+            nets.append(nets[-1])
+        else:
+            nets.append("d" if nets[-1] == "s" else "s")
+    return nets
+
+
+def draw_row(drawing, row=ROW, first_dummy=True, last_dummy=True, split_drain=False):
+    fingers = ["dummy"] * first_dummy + list(row) + ["dummy"] * last_dummy
+    nets = column_nets(fingers)
+    right = (len(nets) - 1) * PITCH + COLUMN
+    levels = {gate: WIDTH + GATE_BUS + k * GATE_BUS_PITCH for k, gate in enumerate(sorted(GATES.values()))}
+    source_bus = (-1.6, -1.6 + BUS)
+    drain_bus = (WIDTH + 2.8, WIDTH + 2.8 + BUS)
+    drawing.box(DIFF, 0, 0, right, WIDTH)
+
+    # source and drain columns with strips to their buses
+    for k, net in enumerate(nets):
+        cx = k * PITCH + COLUMN / 2
+        drawing.box(LI1, cx - STRIP / 2, 0.2, cx + STRIP / 2, WIDTH - 0.2)
+        for y in (0.5, WIDTH / 2, WIDTH - 0.5):
+            drawing.square(LICON, cx, y)
+            drawing.square(MCON, cx, y)
+        if net == "s":
+            drawing.box(MET1, cx - STRIP / 2, source_bus[0], cx + STRIP / 2, WIDTH - 0.2)
+        else:
+            drawing.box(MET1, cx - STRIP / 2, 0.2, cx + STRIP / 2, drain_bus[1])
+
+    # gates up to their li1 bus, dummies down to the source bus
+    for i, finger in enumerate(fingers):
+        x0 = i * PITCH + COLUMN
+        gx = x0 + LENGTH / 2
+        if finger == "dummy":
+            drawing.box(POLY, x0, -1.0, x0 + LENGTH, WIDTH + 0.15)
+            drawing.square(LICON, gx, -0.6)
+            drawing.box(LI1, gx - STRIP / 2, -0.8, gx + STRIP / 2, -0.4)
+            drawing.square(MCON, gx, -0.6)
+            drawing.box(MET1, gx - STRIP / 2, source_bus[1] - 0.1, gx + STRIP / 2, -0.4)
+            continue
+        level = levels[GATES[finger]]
+        drawing.box(POLY, x0, -0.15, x0 + LENGTH, level + 0.3)
+        drawing.square(LICON, gx, level + 0.15)
+
+    # buses with their labels
+    for gate, level in levels.items():
+        drawing.box(LI1, 0, level, right, level + 0.3)
+        drawing.label(LI1_LABEL, gate, 0.1, level + 0.15)
+    drawing.box(MET1, 0, source_bus[0], right, source_bus[1])
+    drawing.label(MET1_LABEL, "s", 0.1, source_bus[0] + BUS / 2)
+    if split_drain:
+        # two halves, each labelled d, that only a label would join
+        middle = len(nets) // 2 * PITCH - LENGTH / 2
+        for x0, x1 in ((0, middle - 0.15), (middle + 0.15, right)):
+            drawing.box(MET1, x0, drain_bus[0], x1, drain_bus[1])
+            drawing.label(MET1_LABEL, "d", x0 + 0.1, drain_bus[0] + BUS / 2)
+    else:
+        drawing.box(MET1, 0, drain_bus[0], right, drain_bus[1])
+        drawing.label(MET1_LABEL, "d", 0.1, drain_bus[0] + BUS / 2)
+    return (0, source_bus[0], right, drain_bus[1])
+
+
+def draw_ring(drawing, inner, gap=None):
+    """A p-tap ring with li1 around the inner box, optionally cut in the middle of its bottom side."""
+    x0, y0, x1, y1 = inner
+    X0, Y0, X1, Y1 = x0 - RING, y0 - RING, x1 + RING, y1 + RING
+    sides = [(X0, y1, X1, Y1), (X0, y0, x0, y1), (x1, y0, X1, y1)]
+    if gap:
+        middle = (X0 + X1) / 2
+        sides += [(X0, Y0, middle - gap / 2, y0), (middle + gap / 2, Y0, X1, y0)]
+    else:
+        sides.append((X0, Y0, X1, y0))
+    for side in sides:
+        drawing.box(TAP, *side)
+        drawing.box(LI1, *side)
+    drawing.label(LI1_LABEL, "vss", X0 + RING / 2, (y0 + y1) / 2)
+
+
+def draw_case(name, folder):
+    options = dict(CASES[name])
+    gap = options.pop("ring_gap", None)
+    drawing = Drawing(name)
+    x0, y0, x1, y1 = draw_row(drawing, **options)
+    draw_ring(drawing, (x0 - RING_MARGIN, y0 - RING_MARGIN, x1 + RING_MARGIN, y1 + RING_MARGIN), gap)
+    path = Path(folder) / f"{name}.gds"
+    drawing.write(path)
+    return path
+
+
+def draw_cases(folder):
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    return {name: draw_case(name, folder) for name in CASES}
+
+
+def main(argv=None):
+    args = sys.argv[1:] if argv is None else argv
+    if len(args) != 1:
+        print("usage: draw_cases.py FOLDER", file=sys.stderr)
+        return 2
+    for name, path in draw_cases(args[0]).items():
+        print(f"drew {name} into {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
