@@ -36,6 +36,9 @@ def draw(names, out):
     for name in names:
         gds = out / "gds" / f"{name}.gds"
         gds.unlink(missing_ok=True)
+
+        # start from an empty cell, since Magic would load and paint over an old .mag
+        (out / "mag" / f"{name}.mag").unlink(missing_ok=True)
         script = (out / "tcl" / f"{name}.tcl").resolve()
         driver = out / "mag" / f"draw_{name}.tcl"
         driver.write_text(f"source {script}\nquit -noprompt\n")

@@ -1,0 +1,32 @@
+# Build tests
+import shutil
+
+import klayout.db as db
+
+from coemix import build
+
+
+def bbox(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    return layout.top_cell().dbbox()
+
+
+def test_rebuild_ignores_an_old_mag(tmp_path):
+    print("building two cells")
+    assert build.main(["--out", str(tmp_path), "coemix_quad_small", "coemix_guard_ring"]) == 0
+    clean = bbox(tmp_path / "gds/coemix_quad_small.gds")
+
+    # leave a different cell's .mag under the quad's name, then rebuild the quad
+    shutil.copy(tmp_path / "mag/coemix_guard_ring.mag", tmp_path / "mag/coemix_quad_small.mag")
+    assert build.main(["--out", str(tmp_path), "coemix_quad_small"]) == 0
+    assert bbox(tmp_path / "gds/coemix_quad_small.gds") == clean
+
+
+def test_unknown_cell_is_refused(tmp_path, capsys):
+    try:
+        build.main(["--out", str(tmp_path), "no_such_cell"])
+    except SystemExit as stop:
+        assert stop.code != 0
+    else:
+        raise AssertionError("an unknown cell was accepted")
