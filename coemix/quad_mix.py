@@ -1,0 +1,226 @@
+# Quad mixing bench
+import argparse
+import itertools
+import os
+import shutil
+import subprocess
+import sys
+import tempfile
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from .cells import REFERENCE
+from .primitives.base import environment
+
+CELL = "coemix_quad"
+TEMPLATE = "quad_mix.sp.j2"
+DECK = "quad_mix.sp"
+OUTPUT = "quad_mix.txt"
+LOG = "ngspice.log"
+
+F_RF, F_LO = 2e6, 50e3
+RF, LO = 0.1, 0.2
+RS = 200e3
+STEP, STOP = 5e-9, 40e-6
+TIMEOUT = 600
+
+COLUMNS = ("corner,temp,vdd,rs,alpha,vv,vb,m1,rejection_db,"
+           "ground_min_ua,ground_mean_ua,ground_max_ua")
+
+
+class BenchError(RuntimeError):
+    """A run that gave no trustworthy figures."""
+
+
+def kit_library():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BenchError("PDK_ROOT is not set")
+    library = Path(root) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    if not library.is_file():
+        raise BenchError(f"no kit library at {library}")
+    return library
+
+
+def kit_corners(library):
+    # collect the section names; include lines carry a path as well and have three words
+    names = set()
+    for line in library.read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".lib":
+            names.add(words[1])
+    return names
+
+
+def tag(point):
+    return "_".join(f"{point[key]:g}" if key != "corner" else point[key]
+                    for key in ("corner", "temp", "vdd", "alpha", "vv", "vb"))
+
+
+def render(point, folder, library):
+    netlist = folder / f"{CELL}.spice"
+    netlist.write_text(REFERENCE[CELL].netlist())
+
+    values = dict(temp=point["temp"], vdd=point["vdd"], vcm=point["vdd"] / 2, vb=point["vb"], vv=point["vv"],
+                  rf=RF, lo=LO, f_rf=F_RF, f_lo=F_LO, rs=RS, rg=RS * point["alpha"], step=STEP, stop=STOP)
+    deck = environment.get_template(TEMPLATE).render(
+        netlist=netlist.resolve(), library=library, corner=point["corner"], cell=CELL, output=OUTPUT,
+        **{key: f"{value:.6g}" for key, value in values.items()})
+    (folder / DECK).write_text(deck)
+    return folder / DECK
+
+
+def run(folder, timeout=TIMEOUT):
+    # remove any earlier output so that a silent ngspice cannot pass off a stale file
+    (folder / OUTPUT).unlink(missing_ok=True)
+    try:
+        result = subprocess.run(["ngspice", "-b", DECK], cwd=folder, capture_output=True, text=True,
+                                timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"ngspice ran longer than {timeout} s in {folder}") from None
+    log = result.stdout + result.stderr
+    (folder / LOG).write_text(log)
+
+    errors = [line.strip() for line in log.splitlines() if line.lstrip().lower().startswith("error")]
+    if result.returncode or errors:
+        detail = errors[0] if errors else f"exit status {result.returncode}"
+        raise BenchError(f"ngspice failed in {folder}: {detail}")
+    return folder / OUTPUT
+
+
+def read_output(path):
+    """Time and the two virtual-ground currents of a complete run."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"no output file {path}")
+    text = path.read_bytes()
+    if not text.strip():
+        raise BenchError(f"empty output file {path}")
+    if not text.endswith(b"\n"):
+        raise BenchError(f"output file {path} ends mid-line")
+    try:
+        data = np.loadtxt(text.decode("ascii").splitlines(), ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"unreadable output file {path}: {error}") from None
+
+    # check the layout: time, i(vvp), time, i(vvn) on a uniform grid from 0 to the stop time
+    if data.shape[1] != 4 or not np.all(np.isfinite(data)):
+        raise BenchError(f"output file {path} does not hold two finite current columns")
+    time = data[:, 0]
+    rows = round(STOP / STEP) + 1
+    if len(time) != rows or not np.array_equal(time, data[:, 2]):
+        raise BenchError(f"output file {path} has {len(time)} rows, not {rows}")
+    if not np.allclose(time, np.arange(rows) * STEP, rtol=0, atol=STEP * 1e-3):
+        raise BenchError(f"output file {path} is not on the {STEP:g} s grid up to {STOP:g} s")
+    return time, data[:, 1], data[:, 3]
+
+
+def reduce(time, current_p, current_n):
+    """M1, rejection in dB and the vp current (least, mean, greatest in uA) over the last LO period."""
+    window = time >= STOP - 1 / F_LO - STEP * 1e-3
+    difference = (current_p - current_n)[window][:-1]
+    count = len(difference)
+    if count != round(1 / (F_LO * STEP)):
+        raise BenchError(f"last LO period holds {count} samples")
+
+    # the window is one LO period, so every line falls on a bin
+    spectrum = np.abs(np.fft.rfft(difference)) * 2 / count
+
+    def line(frequency):
+        return spectrum[round(frequency * count * STEP)]
+
+    wanted = [line(F_RF - F_LO), line(F_RF + F_LO)]
+    unwanted = [line(F_RF - 3 * F_LO), line(F_RF + 3 * F_LO)]
+    if min(wanted) <= 0 or max(unwanted) <= 0:
+        raise BenchError("a wanted or unwanted line is exactly zero")
+    m1 = sum(wanted) * RS / (2 * RF)
+    rejection = 20 * np.log10(min(wanted) / max(unwanted))
+
+    # current that the vp source delivers into the quad
+    ground = -current_p[window] * 1e6
+    return m1, rejection, (ground.min(), ground.mean(), ground.max())
+
+
+def simulate(point, runs, library, corners, timeout=TIMEOUT):
+    if point["corner"] not in corners:
+        raise BenchError(f"the kit has no corner {point['corner']!r}")
+    folder = Path(tempfile.mkdtemp(prefix=tag(point) + "_", dir=runs))
+    render(point, folder, library)
+    output = run(folder, timeout)
+    m1, rejection, ground = reduce(*read_output(output))
+    return point, m1, rejection, ground
+
+
+def row(point, m1, rejection, ground):
+    return (f"{point['corner']},{point['temp']:g},{point['vdd']:g},{RS:g},{point['alpha']:g},"
+            f"{point['vv']:g},{point['vb']:g},{m1:.3f},{rejection:.1f},"
+            f"{ground[0]:.2f},{ground[1]:.2f},{ground[2]:.2f}")
+
+
+def sweep(start, stop, step):
+    # add zero so that a point rounded to -0.0 prints as 0
+    return [float(value) + 0.0 for value in np.round(np.arange(start, stop + step / 2, step), 6)]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Mix through the quad with ideal virtual grounds")
+    parser.add_argument("--corner", nargs="+", default=["tt"])
+    parser.add_argument("--temp", nargs="+", type=float, default=[27])
+    parser.add_argument("--vdd", nargs="+", type=float, default=[0.6])
+    parser.add_argument("--alpha", nargs="+", type=float, default=[0.05])
+    parser.add_argument("--vv", nargs="+", type=float, default=[0.2])
+    body = parser.add_mutually_exclusive_group()
+    body.add_argument("--vb", nargs="+", type=float)
+    body.add_argument("--vb-range", nargs=3, type=float, metavar=("START", "STOP", "STEP"))
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--timeout", type=float, default=TIMEOUT, help="seconds per ngspice run")
+    parser.add_argument("--runs", type=Path, help="keep the run folders here (default: removed)")
+    args = parser.parse_args(argv)
+
+    bodies = args.vb or (sweep(*args.vb_range) if args.vb_range else [0.25, 0.3, 0.35])
+    points = [dict(corner=corner, temp=temp, vdd=vdd, alpha=alpha, vv=vv, vb=vb)
+              for corner, temp, vdd, alpha, vv, vb in itertools.product(
+                  args.corner, args.temp, args.vdd, args.alpha, args.vv, bodies)]
+
+    # check the kit before starting anything
+    try:
+        library = kit_library()
+        corners = kit_corners(library)
+        for corner in args.corner:
+            if corner not in corners:
+                raise BenchError(f"the kit has no corner {corner!r}")
+    except BenchError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    if args.runs:
+        args.runs.mkdir(parents=True, exist_ok=True)
+        runs = args.runs
+    else:
+        runs = Path(tempfile.mkdtemp(prefix="quad_mix_"))
+
+    print(COLUMNS, flush=True)
+    start = time.monotonic()
+    pool = ThreadPoolExecutor(args.jobs)
+    try:
+        results = pool.map(lambda point: simulate(point, runs, library, corners, args.timeout), points)
+        for done, result in enumerate(results, 1):
+            print(row(*result), flush=True)
+            print(f"ran {done} of {len(points)} in {time.monotonic() - start:.0f} s", file=sys.stderr, flush=True)
+    except BenchError as error:
+        pool.shutdown(cancel_futures=True)
+        hint = "" if args.runs else " (keep the run folders with --runs DIR)"
+        print(f"error: {error}{hint}", file=sys.stderr)
+        return 1
+    finally:
+        pool.shutdown()
+        if not args.runs:
+            shutil.rmtree(runs, ignore_errors=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
