@@ -1,6 +1,6 @@
 # Coemix
 PYTHON ?= python3
-CELLS = coemix_quad coemix_quad_small coemix_quad_rows4 coemix_guard_ring
+CELLS = coemix_quad coemix_quad_small coemix_quad_rows4 coemix_res_rs_rg coemix_res_rf coemix_guard_ring coemix_core
 CELLS_GDS = $(CELLS:%=build/gds/%.gds)
 
 .PHONY: all layouts layout-check wire-lvs test signoff check clean

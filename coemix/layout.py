@@ -7,9 +7,9 @@ GRID = 0.005
 # then metals. Magic keeps a contact when its own metals are painted over it.
 PAINT_ORDER = [
     "dnwell", "pwell", "nwell",
-    "ndiff", "psd", "nsd", "poly",
-    "li", "ndc", "psc", "nsc", "pc",
-    "mcon", "m1", "via1", "m2", "via2", "m3",
+    "ndiff", "psd", "nsd", "poly", "xpres",
+    "li", "ndc", "psc", "nsc", "pc", "xpc",
+    "mcon", "m1", "via1", "m2", "via2", "m3", "via3", "m4",
 ]
 
 

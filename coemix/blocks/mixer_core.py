@@ -1,0 +1,101 @@
+# Mixer core
+from dataclasses import dataclass, field
+
+from ..layout import Label, Layout
+from ..primitives.base import Primitive
+from ..primitives.quad import Quad
+from ..primitives.resistor_array import ResistorArray
+
+GAP = 2.0
+M4 = 0.6
+
+
+def via3(out, x, y):
+    out.rect("via3", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+
+
+def down_to_m1(out, x, y):
+    """Stack from metal4 down to metal1 at one point."""
+    via3(out, x, y)
+    out.rect("m3", x - 0.3, y - 0.3, x + 0.3, y + 0.3)
+    out.rect("via2", x - 0.14, y - 0.14, x + 0.14, y + 0.14)
+    out.rect("m2", x - 0.25, y - 0.25, x + 0.25, y + 0.25)
+    out.rect("via1", x - 0.13, y - 0.13, x + 0.13, y + 0.13)
+
+
+@dataclass
+class MixerCore(Primitive):
+    """The isolated quad with R_S from each rf input to its C node and R_G from each C node to vss."""
+    name: str = "coemix_core"
+    quad: Quad = field(default_factory=lambda: Quad(name="coemix_quad"))
+    resistors: ResistorArray = field(default_factory=lambda: ResistorArray(
+        name="coemix_res_rs_rg", units={"rsp": 20, "rsn": 20, "rgp": 1, "rgn": 1}))
+    template = "mixer_core.spice.j2"
+
+    def ports(self):
+        return ["rf_p", "rf_n", "vp", "vn", "lo_p", "lo_n", "vbody", "vdd", "vss"]
+
+    def check(self):
+        if not self.quad.isolated:
+            raise ValueError("the mixer core needs the isolated quad")
+        if list(self.resistors.units) != ["rsp", "rsn", "rgp", "rgn"]:
+            raise ValueError("the resistor array must hold rsp, rsn, rgp and rgn in that order")
+        if self.resistors.units["rgp"] != 1 or self.resistors.units["rgn"] != 1:
+            raise ValueError("each R_G is one unit, so that its vss end leaves on the left")
+
+    def context(self):
+        self.check()
+        return {"name": self.name, "ports": self.ports(), "quad": self.quad.name, "resistors": self.resistors.name}
+
+    def layout(self):
+        self.check()
+        out = Layout()
+        quad, array = self.quad.layout(), self.resistors.layout()
+        qx0, qy0, qx1, qy1 = quad.bbox()
+        ax0, ay0, ax1, ay1 = array.bbox()
+
+        # place the array below the quad, left edges aligned
+        dx, dy = qx0 - ax0, qy0 - GAP - ay1
+        out.rects += quad.rects
+        out.add(Layout(rects=array.rects), dx, dy)
+
+        # keep the quad's port labels that are core ports, renamed
+        names = {"lop": "lo_p", "lon": "lo_n", "vp": "vp", "vn": "vn", "vbody": "vbody", "vdd": "vdd", "vss": "vss"}
+        for label in quad.labels:
+            if label.text in names:
+                out.labels.append(Label(names[label.text], label.layer, label.x0, label.y0, label.x1, label.y1))
+
+        # rf inputs on the array's left terminals
+        array_box = self.resistors.core_box()
+        left = array_box[0] + 0.2 + dx
+        right = array_box[2] - 0.2 + dx
+        r = self.resistors
+        for net, resistor in (("rf_p", "rsp"), ("rf_n", "rsn")):
+            y = r.track_y(resistor, "bottom") + dy
+            out.label(net, "m3", left, y - 0.25, left + 0.5, y + 0.25)
+
+        # C nodes: R_S end (bottom track) and R_G end (top track) up to the quad's spines on metal4
+        width = len(self.quad.row_devices()) * self.quad.pitch + 0.29
+        _, spines = self.quad.spine_centres(width)
+        for net, (rs, rg), x, level in (("cp", ("rsp", "rgp"), right - 1.6, 0.0),
+                                        ("cn", ("rsn", "rgn"), right - 0.6, 1.5)):
+            low = r.track_y(rs, "bottom") + dy
+            high = r.track_y(rg, "top") + dy
+            via3(out, x, low)
+            via3(out, x, high)
+            out.rect("m4", x - M4 / 2, low - M4 / 2, x + M4 / 2, level + M4 / 2)
+            out.rect("m4", spines[net] - M4 / 2, level - M4 / 2, x + M4 / 2, level + M4 / 2)
+            via3(out, spines[net], level)
+
+        # shared strap: both R_G vss ends joined, then one drop to the array's ring
+        strap = left + 0.4
+        top = r.track_y("rgp", "bottom") + dy
+        via3(out, strap, top)
+        via3(out, strap, r.track_y("rgn", "bottom") + dy)
+        ring = array_box[1] - 0.205 + dy
+        out.rect("m4", strap - M4 / 2, ring - M4 / 2, strap + M4 / 2, top + M4 / 2)
+        down_to_m1(out, strap, ring)
+
+        # tie the array's ring to the quad's outer ring
+        out.rect("m1", qx0 + 2.0, qy0 - GAP - 0.2, qx0 + 4.0, qy0 + 0.2)
+        return out

@@ -1,0 +1,191 @@
+# Interdigitated res_xhigh_po array
+from dataclasses import dataclass, field
+
+from ..layout import Layout
+from .base import Primitive
+from .guard_ring import GuardRing
+
+WIDTHS = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
+
+# Unit and routing geometry (um)
+HEAD = 2.16
+SPACING = 0.48
+EXTRACTED_EXTRA = 0.16
+TRACK_FIRST = 1.0
+TRACK_PITCH = 0.9
+TRACK_WIDTH = 0.5
+STUB = 0.4
+EDGE = 1.2
+RING_MARGIN = 0.8
+TAP_WIDTH = 0.41
+
+
+@dataclass
+class Unit:
+    slot: int
+    resistor: str
+    index: int
+    bottom: str
+    top: str
+
+    @property
+    def dummy(self):
+        return self.resistor == "dummy"
+
+
+@dataclass
+class ResistorArray(Primitive):
+    """Units of several res_xhigh_po resistors interleaved in one row, with a dummy unit at each end."""
+    name: str = "coemix_res"
+    width: float = 1.41
+    unit_length: float = 6.74
+    units: dict = field(default_factory=lambda: {"ra": 2, "rb": 2})
+    order: list = None
+    template = "resistor_array.spice.j2"
+
+    def check(self):
+        if self.width not in WIDTHS:
+            raise ValueError(f"res_xhigh_po comes in widths {sorted(WIDTHS)}, not {self.width}")
+        if self.unit_length < 0.5:
+            raise ValueError("unit length under 0.5 um")
+        if not self.units or any(count < 1 for count in self.units.values()):
+            raise ValueError("every resistor needs at least one unit")
+        if "dummy" in self.units or "vss" in self.units:
+            raise ValueError("dummy and vss are reserved names")
+        order = self.slots()
+        for name, count in self.units.items():
+            if order.count(name) != count:
+                raise ValueError(f"order places {order.count(name)} units of {name}, not {count}")
+        if set(order) - set(self.units):
+            raise ValueError(f"order names unknown resistors {sorted(set(order) - set(self.units))}")
+
+    def slots(self):
+        """Resistor of every inner slot, left to right."""
+        if self.order is not None:
+            return list(self.order)
+        return interleave(self.units)
+
+    @property
+    def model(self):
+        return f"sky130_fd_pr__res_xhigh_po_{WIDTHS[self.width]}"
+
+    def ports(self):
+        ports = []
+        for name in self.units:
+            ports += [f"{name}_a", f"{name}_b"]
+        return ports + ["vss"]
+
+    def unit_list(self):
+        """Every unit with its nets; units of a resistor run in series, alternating ends."""
+        self.check()
+        seen = {name: 0 for name in self.units}
+        units = [Unit(0, "dummy", 0, "vss", "vss")]
+        for slot, name in enumerate(self.slots(), start=1):
+            k, count = seen[name], self.units[name]
+            seen[name] += 1
+            nodes = [f"{name}_a"] + [f"{name}_{i}" for i in range(1, count)] + [f"{name}_b"]
+            low, high = nodes[k], nodes[k + 1]
+            bottom, top = (low, high) if k % 2 == 0 else (high, low)
+            units.append(Unit(slot, name, k, bottom, top))
+        units.append(Unit(len(units), "dummy", 0, "vss", "vss"))
+        return units
+
+    def context(self):
+        units = self.unit_list()
+        return {"name": self.name, "ports": self.ports(), "model": self.model,
+                "length": round(self.unit_length + EXTRACTED_EXTRA, 4), "units": units}
+
+    # Layout
+
+    @property
+    def pitch(self):
+        return self.width + SPACING
+
+    def track_y(self, name, side):
+        k = list(self.units).index(name)
+        offset = TRACK_FIRST + k * TRACK_PITCH
+        return -offset if side == "bottom" else self.height + offset
+
+    @property
+    def height(self):
+        return 2 * HEAD + self.unit_length
+
+    def core_box(self):
+        count = len(self.slots()) + 2
+        depth = TRACK_FIRST + (len(self.units) - 1) * TRACK_PITCH + TRACK_WIDTH / 2
+        return (-EDGE - RING_MARGIN, -depth - RING_MARGIN,
+                count * self.pitch - SPACING + EDGE + RING_MARGIN, self.height + depth + RING_MARGIN)
+
+    def layout(self):
+        self.check()
+        out = Layout()
+        w, h = self.width, self.height
+        units = self.unit_list()
+        box = self.core_box()
+        ring = GuardRing(name="ring", inner=box, tap="p", width=TAP_WIDTH, net="vss")
+        heads = {"bottom": (0.0, HEAD), "top": (h - HEAD, h)}
+
+        # units: heads with contacts, body, metal1 pads
+        for unit in units:
+            x = unit.slot * self.pitch
+            out.rect("xpres", x, HEAD, x + w, h - HEAD)
+            for y0, y1 in heads.values():
+                out.rect("li", x, y0, x + w, y1)
+                out.rect("xpc", x, y0, x + w, y1)
+                out.rect("mcon", x + 0.12, y0 + 0.3, x + w - 0.12, y1 - 0.3)
+                out.rect("m1", x + 0.06, y0 + 0.2, x + w - 0.06, y1 - 0.2)
+            if unit.dummy:
+                # tie both heads of a dummy to the ring on metal1
+                edge = box[0] - TAP_WIDTH / 2 if unit.slot == 0 else box[2] + TAP_WIDTH / 2
+                for y0, y1 in heads.values():
+                    out.rect("m1", min(x + 0.06, edge), y0 + 0.2, max(x + w - 0.06, edge), y1 - 0.2)
+
+        # stubs from each head down or up to its resistor's track
+        ends = {}
+        for unit in units:
+            if unit.dummy:
+                continue
+            xc = unit.slot * self.pitch + w / 2
+            for side, net in (("bottom", unit.bottom), ("top", unit.top)):
+                y0, y1 = heads[side]
+                yc = (y0 + y1) / 2
+                track = self.track_y(unit.resistor, side)
+                out.rect("via1", xc - 0.13, yc - 0.13, xc + 0.13, yc + 0.13)
+                out.rect("m2", xc - STUB / 2, min(yc - 0.25, track - TRACK_WIDTH / 2),
+                         xc + STUB / 2, max(yc + 0.25, track + TRACK_WIDTH / 2))
+                out.rect("via2", xc - 0.14, track - 0.14, xc + 0.14, track + 0.14)
+                ends.setdefault((net, side, unit.resistor), []).append(xc)
+
+        # metal3 jumpers between units of one net, terminals out to the array's sides
+        left, right = box[0] + 0.2, box[2] - 0.2
+        for (net, side, resistor), xs in ends.items():
+            track = self.track_y(resistor, side)
+            t = TRACK_WIDTH / 2
+            if net in (f"{resistor}_a", f"{resistor}_b"):
+                edge = left if net == f"{resistor}_a" else right
+                x0, x1 = min(xs + [edge]), max(xs + [edge])
+                out.rect("m3", x0 - (t if x0 != edge else 0), track - t, x1 + (t if x1 != edge else 0), track + t)
+                lx = edge if edge == left else edge - 0.5
+                out.label(net, "m3", lx, track - t, lx + 0.5, track + t)
+            else:
+                if len(xs) != 2:
+                    raise ValueError(f"inner node {net} joins {len(xs)} heads")
+                out.rect("m3", min(xs) - t, track - t, max(xs) + t, track + t)
+
+        out.add(ring.layout())
+        return out
+
+
+def interleave(units):
+    """Slots that alternate the resistors as evenly as their counts allow, mirrored about the centre."""
+    names = list(units)
+    half = {name: units[name] // 2 for name in names}
+    odd = [name for name in names if units[name] % 2]
+    left = []
+    remaining = dict(half)
+    while any(remaining.values()):
+        for name in names:
+            if remaining[name]:
+                left.append(name)
+                remaining[name] -= 1
+    return left + odd + left[::-1]
