@@ -46,7 +46,7 @@ This table keeps the findings of the design review of the mixer architecture and
      - Opening one R_G lowers the gain only from 0.90 to about 0.48 V/V, so a slightly larger R_F hides it.
      - medium
      - Both R_G return to vss through one shared strap, and the planted fault cuts it. The one-sided cut stays a listed case with its gain.
-     - Not built yet (``coemix:review:7``, ``coemix:fault:rg_strap_open``, ``coemix:case:rg_one_side``).
+     - The lvs half is the ``rg_strap_open`` fault of ``signoff/primitives.toml``, which cuts the strap in coemix_core and is caught by lvs. The gain half and the one-sided case need the whole block (``coemix:review:7``, ``coemix:fault:rg_strap_open``, ``coemix:case:rg_one_side``).
    * - 8
      - Without drawn junction areas, one device at ff 0 °C and vbody 0.55 V drew 4.4 µA of body current, and the study's nulls near 0.6 V were artefacts.
      - medium

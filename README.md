@@ -6,7 +6,7 @@ Coemix is a Python library of SKY130 analog layout primitives and of the blocks 
 |---|---|
 | cross-coupled MOS quad, common-centroid, with end dummies, optionally in an isolated p-well | built |
 | guard ring (p-tap, or n-tap in its own n-well) | built |
-| interdigitated res_xhigh_po array | not built |
+| interdigitated res_xhigh_po array with end dummies | built |
 | differential pair, current mirror | not built |
 
 ## Getting started
@@ -31,7 +31,8 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `
 
 | Path | Contents |
 |---|---|
-| coemix/primitives/ | the quad and the guard ring |
+| coemix/primitives/ | the quad, the resistor array and the guard ring |
+| coemix/blocks/ | the mixer core (quad with R_S and R_G) |
 | coemix/templates/ | Jinja2 SPICE templates |
 | coemix/cells.py | the reference cells that `signoff/primitives.toml` judges |
 | coemix/build.py | writes netlists and Tcl and runs Magic |
