@@ -13,11 +13,14 @@ DBU = 0.001
 TOLERANCE = 1e-6
 GDS_HEADER = b"\x00\x06\x00\x02"
 REPORT_LIMIT = 20
+ROW_REACH = 3
+SHEET_RHO = 2000.0
 
 # GDS layers of Magic's sky130 output
 DIFF = (65, 20)
 TAP = (65, 44)
 POLY = (66, 20)
+RESISTOR = (66, 13)
 LICON = (66, 44)
 LI1 = (67, 20)
 MCON = (67, 44)
@@ -71,6 +74,38 @@ class Finger:
 
 
 @dataclass(frozen=True)
+class ResistorUnit:
+    """One poly resistor unit: body bounds in um, the axis its current runs along and its terminal nets."""
+    x0: float
+    y0: float
+    x1: float
+    y1: float
+    axis: int
+    first: str
+    second: str
+
+    @property
+    def dummy(self):
+        return self.first == self.second
+
+    @property
+    def nets(self):
+        return "/".join(sorted((self.first, self.second)))
+
+    @property
+    def centre(self):
+        return ((self.x0 + self.x1) / 2, (self.y0 + self.y1) / 2)
+
+    def span(self, axis):
+        return (self.x0, self.x1) if axis == 0 else (self.y0, self.y1)
+
+    @property
+    def width(self):
+        low, high = self.span(1 - self.axis)
+        return high - low
+
+
+@dataclass(frozen=True)
 class Violation:
     message: str
     x: float
@@ -85,6 +120,7 @@ class Extraction:
     cell: str
     fingers: list = field(default_factory=list)
     taps: list = field(default_factory=list)
+    units: list = field(default_factory=list)
 
 
 def device_name(device):
@@ -187,6 +223,59 @@ def check_end_dummies(fingers):
                 violations.append(Violation(
                     f"island {island}: {end} finger ({device_name(finger.device)}) is not a dummy",
                     *finger.centre))
+    return violations
+
+
+def side_by_side(first, second):
+    """Units of one row: along the same axis, overlapping along it and close across it."""
+    if first.axis != second.axis:
+        return False
+    low = max(first.span(first.axis)[0], second.span(first.axis)[0])
+    high = min(first.span(first.axis)[1], second.span(first.axis)[1])
+    if high - low <= TOLERANCE:
+        return False
+
+    # measure the distance across the axis from body edge to body edge
+    across = 1 - first.axis
+    gap = max(second.span(across)[0] - first.span(across)[1], first.span(across)[0] - second.span(across)[1])
+    return gap <= ROW_REACH * max(first.width, second.width) + TOLERANCE
+
+
+def resistor_rows(units):
+    """Units chained into rows, each row ordered across its axis."""
+    parent = list(range(len(units)))
+
+    def root(index):
+        while parent[index] != index:
+            parent[index] = parent[parent[index]]
+            index = parent[index]
+        return index
+
+    for i, first in enumerate(units):
+        for j in range(i + 1, len(units)):
+            if side_by_side(first, units[j]):
+                parent[root(j)] = root(i)
+
+    groups = defaultdict(list)
+    for index, unit in enumerate(units):
+        groups[root(index)].append(unit)
+    rows = []
+    for members in groups.values():
+        axis = members[0].axis
+        rows.append(sorted(members, key=lambda u: (u.centre[1 - axis], u.centre[axis], u.nets)))
+    return sorted(rows, key=lambda row: (min(u.y0 for u in row), min(u.x0 for u in row)))
+
+
+def check_resistor_end_dummies(units):
+    violations = []
+    for index, row in enumerate(resistor_rows(units)):
+        if len(row) < 2:
+            continue
+        for end, unit in (("first", row[0]), ("last", row[-1])):
+            if not unit.dummy:
+                violations.append(Violation(
+                    f"resistor row {index} ({len(row)} units): {end} unit (on {unit.nets}) is not a dummy",
+                    *unit.centre))
     return violations
 
 
@@ -293,26 +382,89 @@ def net_names(circuit):
             else f"{net.expanded_name()}#{net.cluster_id}" for net in nets}
 
 
+def flat_region(layout, top, number):
+    return db.Region(top.begin_shapes_rec(layout.layer(*number))).merged()
+
+
+def where(box, dbu):
+    centre = box.center()
+    return f"({centre.x * dbu:.3f}, {centre.y * dbu:.3f})"
+
+
+def check_bodies(path, layout, top):
+    """Refuse resistor bodies that lack poly or a head at either end."""
+    marker = flat_region(layout, top, RESISTOR)
+    poly = flat_region(layout, top, POLY)
+    bare = marker.not_overlapping(poly)
+    if not bare.is_empty():
+        raise LayoutError(f"{path}: resistor body at {where(next(bare.each()).bbox(), layout.dbu)} covers no poly")
+
+    heads = (poly - marker).merged()
+    for polygon in (poly & marker).merged().each():
+        count = heads.interacting(db.Region(polygon)).count()
+        if count != 2:
+            raise LayoutError(f"{path}: resistor body at {where(polygon.bbox(), layout.dbu)} touches "
+                              f"{count} poly head{'' if count == 1 else 's'} where 2 are needed, "
+                              f"so its terminals cannot be resolved")
+
+
+def terminal_shapes(l2n, device, index):
+    shapes = db.Region()
+    for region in l2n.shapes_of_terminal(device.terminal_ref(index)).values():
+        shapes += region
+    return shapes
+
+
+def resistor_unit(path, l2n, device, nets, bodies, licon, dbu):
+    """The unit of one resistor device, with its body found between its two heads."""
+    heads = [terminal_shapes(l2n, device, index) for index in (0, 1)]
+    for head in heads:
+        if licon.interacting(head).is_empty():
+            raise LayoutError(f"{path}: resistor head at {where(head.bbox(), dbu)} has no licon, "
+                              f"so its terminal net cannot be resolved")
+
+    # pick the body nearest the device's position where heads are shared
+    centre = db.DPoint(device.trans.disp.x, device.trans.disp.y)
+    candidates = list(bodies.interacting(heads[0]).interacting(heads[1]).each())
+    if not candidates:
+        raise LayoutError(f"{path}: resistor at ({centre.x:.3f}, {centre.y:.3f}) has no body between its heads")
+    box = min(candidates, key=lambda p: p.bbox().to_dtype(dbu).center().distance(centre)).bbox()
+
+    first, second = (head.bbox().center() for head in heads)
+    if first.x == second.x and first.y == second.y:
+        axis = 0 if box.width() >= box.height() else 1
+    else:
+        axis = 0 if abs(second.x - first.x) > abs(second.y - first.y) else 1
+    return ResistorUnit(box.left * dbu, box.bottom * dbu, box.right * dbu, box.top * dbu, axis, nets["A"], nets["B"])
+
+
 def extract(path):
-    """Fingers and merged tap shapes of a GDS file's flattened top cell."""
+    """Fingers, resistor units and merged tap shapes of a GDS file's flattened top cell."""
     layout, top = read_layout(path)
     dbu = layout.dbu
+    check_bodies(path, layout, top)
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     l2n.threads = 1
 
-    # layers, with diffusion split at the gates
+    # layers, with diffusion split at the gates and poly split at the resistor bodies
     layers = {}
     for number in (DIFF, TAP, POLY, LICON, LI1, MCON, MET1, VIA1, MET2, VIA2, MET3):
         layers[number] = l2n.make_layer(layout.layer(*number), "%d/%d" % number)
+    marker = l2n.make_layer(layout.layer(*RESISTOR), "%d/%d" % RESISTOR)
     diff, poly = layers[DIFF], layers[POLY]
     gate = poly & diff
+    body = poly & marker
+    layers[POLY] = poly - marker
     layers["sd"] = diff - poly
     l2n.register(gate, "gate")
+    l2n.register(body, "body")
+    l2n.register(layers[POLY], "poly")
     l2n.register(layers["sd"], "sd")
 
-    # one device per gate shape, never combined
+    # one device per gate shape and per resistor body, never combined
     extractor = db.DeviceExtractorMOS3Transistor("MOS")
-    l2n.extract_devices(extractor, {"SD": layers["sd"], "G": gate, "P": poly})
+    l2n.extract_devices(extractor, {"SD": layers["sd"], "G": gate, "P": layers[POLY]})
+    l2n.extract_devices(db.DeviceExtractorResistor("RES", SHEET_RHO), {"R": body, "C": layers[POLY]})
 
     # connectivity and labels
     for name in layers:
@@ -325,7 +477,7 @@ def extract(path):
         l2n.connect(layers[conductor], l2n.make_text_layer(layout.layer(*text), "%d/%d" % text))
     l2n.extract_netlist()
 
-    # refuse gates the extractor skipped, since the checks would never see them
+    # refuse devices the extractor skipped, since the checks would never see them
     problems = [str(entry) for entry in l2n.each_log_entry()
                 if entry.severity in (db.Severity.Warning, db.Severity.Error)]
     if problems:
@@ -334,7 +486,10 @@ def extract(path):
     # islands of diffusion
     islands = list(db.Region(top.begin_shapes_rec(layout.layer(*DIFF))).merged().each())
 
-    fingers = []
+    bodies = flat_region(layout, top, POLY) & flat_region(layout, top, RESISTOR)
+    licon = flat_region(layout, top, LICON)
+
+    fingers, units = [], []
     circuit = l2n.netlist().top_circuit()
     devices = list(circuit.each_device()) if circuit else []
     names = net_names(circuit) if circuit else {}
@@ -344,11 +499,12 @@ def extract(path):
         for name, index in terminal.items():
             net = device.net_for_terminal(index)
             nets[name] = names[net.cluster_id] if net else f"open-{name}-{device.id()}"
+        if device.device_class().name == "RES":
+            units.append(resistor_unit(path, l2n, device, nets, bodies, licon, dbu))
+            continue
 
         # gate shapes and the island under them
-        shapes = db.Region()
-        for region in l2n.shapes_of_terminal(device.terminal_ref(terminal["G"])).values():
-            shapes += region
+        shapes = terminal_shapes(l2n, device, terminal["G"])
         box = shapes.bbox()
         island = next((i for i, polygon in enumerate(islands)
                        if polygon.bbox().overlaps(box) and not (db.Region(polygon) & shapes).is_empty()), -1)
@@ -356,7 +512,8 @@ def extract(path):
                               nets["G"], nets["S"], nets["D"], island))
 
     taps = [p.to_dtype(dbu) for p in db.Region(top.begin_shapes_rec(layout.layer(*TAP))).merged().each()]
-    return Extraction(top.name, sorted(fingers, key=lambda f: (f.island, f.x0, f.y0)), taps)
+    return Extraction(top.name, sorted(fingers, key=lambda f: (f.island, f.x0, f.y0)), taps,
+                      sorted(units, key=lambda u: (u.x0, u.y0)))
 
 
 def extract_fingers(path):
@@ -367,21 +524,29 @@ def extract_fingers(path):
 
 CHECKS = [
     ("common_centroid", lambda found: check_common_centroid(found.fingers)),
-    ("end_dummies", lambda found: check_end_dummies(found.fingers)),
+    ("end_dummies", lambda found: check_end_dummies(found.fingers) + check_resistor_end_dummies(found.units)),
     ("guard_rings", lambda found: check_guard_rings(found.fingers, found.taps)),
 ]
-FINGER_CHECKS = {"common_centroid", "end_dummies"}
+
+
+def nothing_to_check(name, found):
+    if name == "common_centroid" and not found.fingers:
+        return "no MOS fingers"
+    if name == "end_dummies" and not found.fingers and not found.units:
+        return "no MOS fingers or resistor units"
+    return None
 
 
 def check_file(path):
     """Print a line per check and return the number of failed checks."""
     found = extract(path)
     print(f"{path}: top cell {found.cell}, {len(found.fingers)} MOS fingers, "
-          f"{len(found.taps)} tap shapes")
+          f"{len(found.units)} resistor units, {len(found.taps)} tap shapes")
     failed = 0
     for name, check in CHECKS:
-        if name in FINGER_CHECKS and not found.fingers:
-            print(f"PASS {name} check (no MOS fingers, nothing to check)")
+        reason = nothing_to_check(name, found)
+        if reason:
+            print(f"PASS {name} check ({reason}, nothing to check)")
             continue
         violations = check(found)
         if not violations:

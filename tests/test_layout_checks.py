@@ -1,6 +1,7 @@
 # Layout check tests
 import importlib.util
 import random
+import re
 import subprocess
 import sys
 from dataclasses import replace
@@ -10,11 +11,17 @@ import klayout.db as db
 import pytest
 
 from coemix import layout_checks as checks
-from coemix.layout_checks import Finger
+from coemix.cells import REFERENCE
+from coemix.layout_checks import Finger, ResistorUnit
 
 ROOT = Path(__file__).resolve().parent.parent
-BUILT = ["coemix_quad", "coemix_quad_small", "coemix_guard_ring"]
+BUILT = ["coemix_quad", "coemix_quad_small", "coemix_guard_ring", "coemix_res_rs_rg", "coemix_res_rf"]
 PITCH = 1.0
+UNIT_WIDTH = 0.69
+UNIT_PITCH = UNIT_WIDTH + 0.48
+UNIT_LENGTH = 4.0
+RESISTOR_FAILURE = re.compile(r"FAIL end_dummies check: resistor row (\d+) \(\d+ units\): (first|last) unit "
+                              r"\(on (\S+)\) is not a dummy at \((\S+), (\S+)\)")
 
 
 def load_draw_cases():
@@ -76,6 +83,18 @@ def move(fingers, gate, dx=0.0, dy=0.0, which=None):
             seen += 1
         out.append(finger)
     return out
+
+
+def resistor_row(order="ABBA", first_dummy=True, last_dummy=True, y=0.0, vertical=True):
+    names = ["dummy"] * first_dummy + list(order) + ["dummy"] * last_dummy
+    units = []
+    for i, name in enumerate(names):
+        x0, y0, x1, y1 = i * UNIT_PITCH, y, i * UNIT_PITCH + UNIT_WIDTH, y + UNIT_LENGTH
+        if not vertical:
+            x0, y0, x1, y1 = y0, x0, y1, x1
+        nets = ("vss", "vss") if name == "dummy" else (f"r{name.lower()}_a", f"r{name.lower()}_b")
+        units.append(ResistorUnit(x0, y0, x1, y1, 1 if vertical else 0, *nets))
+    return units
 
 
 def ring(inner, width=0.41, gap=None):
@@ -177,6 +196,66 @@ def test_end_dummies_ignore_finger_order_and_single_fingers():
     assert len(violations) == 1 and "first" in violations[0].message
 
 
+# End dummies rule on resistor rows
+
+@pytest.mark.parametrize("first, last, failing", [
+    (True, True, []), (False, True, ["first"]), (True, False, ["last"]), (False, False, ["first", "last"]),
+])
+@pytest.mark.parametrize("vertical", [False, True])
+def test_resistor_end_dummies(first, last, failing, vertical):
+    units = resistor_row(first_dummy=first, last_dummy=last, vertical=vertical)
+    violations = checks.check_resistor_end_dummies(units[::-1])
+    print(f"first {first}, last {last}, vertical {vertical}: {violations}")
+    assert [v.message.split(": ")[1].split()[0] for v in violations] == failing
+
+
+@pytest.mark.parametrize("swap", [False, True])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_two_resistor_rows_report_their_own_ends(swap, reverse):
+    # one row lacks its first dummy, the other its last, stacked along the units' length
+    units = (resistor_row(first_dummy=False, y=10.0 * swap)
+             + resistor_row("CDDC", last_dummy=False, y=10.0 * (not swap)))
+    if reverse:
+        units.reverse()
+    violations = checks.check_resistor_end_dummies(units)
+    print(f"swap {swap}, reverse {reverse}: {violations}")
+    found = {("first" if " first " in v.message else "last", v.message.split("(on ")[1].split(")")[0], round(v.x, 6))
+             for v in violations}
+    assert found == {("first", "ra_a/ra_b", round(UNIT_WIDTH / 2, 6)),
+                     ("last", "rc_a/rc_b", round(4 * UNIT_PITCH + UNIT_WIDTH / 2, 6))}
+
+
+@pytest.mark.parametrize("gap, joined", [(3 * UNIT_WIDTH, True), (3 * UNIT_WIDTH + 0.01, False)])
+def test_resistor_row_reach(gap, joined):
+    # a lone real unit beside a complete row joins it only within three unit widths
+    row = resistor_row()
+    start = row[-1].x1 + gap
+    stray = ResistorUnit(start, 0.0, start + UNIT_WIDTH, UNIT_LENGTH, 1, "rx_a", "rx_b")
+    violations = checks.check_resistor_end_dummies(row + [stray])
+    print(f"gap {gap:.2f} um: {violations}")
+    assert bool(violations) == joined
+    if joined:
+        assert "last unit (on rx_a/rx_b)" in violations[0].message
+
+
+@pytest.mark.parametrize("shift, joined", [(UNIT_LENGTH, False), (UNIT_LENGTH - 0.1, True)])
+def test_resistor_rows_need_overlap_along_length(shift, joined):
+    row = resistor_row()
+    start = row[-1].x1 + 0.48
+    stray = ResistorUnit(start, shift, start + UNIT_WIDTH, shift + UNIT_LENGTH, 1, "rx_a", "rx_b")
+    violations = checks.check_resistor_end_dummies(row + [stray])
+    print(f"shifted by {shift} um: {violations}")
+    assert bool(violations) == joined
+
+
+def test_resistor_units_across_each_other_are_separate_rows():
+    # a horizontal unit next to a vertical row is not part of it
+    row = resistor_row()
+    start = row[-1].x1 + 0.48
+    stray = ResistorUnit(start, 1.0, start + UNIT_LENGTH, 1.0 + UNIT_WIDTH, 0, "rx_a", "rx_b")
+    assert checks.check_resistor_end_dummies(row + [stray]) == []
+
+
 # Guard ring rule
 
 INNER = (-1.0, -1.0, 11.0, 3.0)
@@ -216,6 +295,18 @@ def test_nested_rings_and_tap_strips():
     ("no_last_dummy", ["end_dummies"]),
     ("ring_gap", ["guard_rings"]),
     ("split_drain_bus", ["common_centroid"]),
+    ("res_pass", []),
+    ("res_no_first_dummy", ["end_dummies"]),
+    ("res_no_last_dummy", ["end_dummies"]),
+    ("res_end_in_series", ["end_dummies"]),
+    ("res_end_on_vss", ["end_dummies"]),
+    ("res_dummies_joined_by_label", ["end_dummies"]),
+    ("res_two_rows", ["end_dummies"]),
+    ("res_two_rows_swapped", ["end_dummies"]),
+    ("res_rotated_pass", []),
+    ("res_rotated_no_last_dummy", ["end_dummies"]),
+    ("res_beside_quad", []),
+    ("res_beside_quad_no_first_dummy", ["end_dummies"]),
 ])
 def test_drawn_cases(cases, name, failing):
     result = run_cli(cases[name])
@@ -245,6 +336,77 @@ def test_swapped_case_names_a_swapped_device(cases):
     assert "gate ga " in violations[0].message or "gate gb " in violations[0].message
 
 
+def resistor_failures(output):
+    return [(int(row), end, nets, float(x), float(y)) for row, end, nets, x, y in RESISTOR_FAILURE.findall(output)]
+
+
+FIRST_UNIT = draw_cases.UNIT_WIDTH / 2
+LAST_UNIT = 4 * draw_cases.UNIT_PITCH + draw_cases.UNIT_WIDTH / 2
+
+
+@pytest.mark.parametrize("name, expected", [
+    ("res_no_first_dummy", [("first", "ra_1/ra_a", FIRST_UNIT)]),
+    ("res_no_last_dummy", [("last", "ra_1/ra_b", LAST_UNIT)]),
+    ("res_end_in_series", [("first", "ra_1/ra_a", FIRST_UNIT)]),
+    ("res_end_on_vss", [("last", "rt_b/vss", 6 * draw_cases.UNIT_PITCH + draw_cases.UNIT_WIDTH / 2)]),
+    ("res_beside_quad_no_first_dummy", [("first", "ra_1/ra_a", None)]),
+])
+def test_drawn_resistor_ends(cases, name, expected):
+    failures = resistor_failures(run_cli(cases[name]).stdout)
+    assert [(end, nets) for _, end, nets, _, _ in failures] == [(end, nets) for end, nets, _ in expected]
+    for (_, _, _, x, _), (_, _, want) in zip(failures, expected):
+        assert want is None or abs(x - want) < 1e-3
+
+
+@pytest.mark.parametrize("name, lower", [("res_two_rows", "first"), ("res_two_rows_swapped", "last")])
+def test_drawn_resistor_rows_in_both_orders(cases, name, lower):
+    # the row lacking its first dummy holds ra, the one lacking its last holds rc
+    failures = resistor_failures(run_cli(cases[name]).stdout)
+    assert len(failures) == 2
+    by_end = {end: (row, nets, x, y) for row, end, nets, x, y in failures}
+    assert by_end["first"][1] == "ra_1/ra_a" and abs(by_end["first"][2] - FIRST_UNIT) < 1e-3
+    assert by_end["last"][1] == "rc_1/rc_b" and abs(by_end["last"][2] - LAST_UNIT) < 1e-3
+    upper = "last" if lower == "first" else "first"
+    assert by_end[lower][0] == 0 and by_end[upper][0] == 1
+    assert by_end[lower][3] < by_end[upper][3]
+
+
+def test_drawn_resistors_extract_by_connectivity(cases):
+    found = checks.extract(cases["res_pass"])
+    print(*found.units, sep="\n")
+    assert found.fingers == [] and len(found.units) == 6
+    assert [u.dummy for u in found.units] == [True, False, False, False, False, True]
+    assert sorted(u.nets for u in found.units if not u.dummy) == ["ra_1/ra_a", "ra_1/ra_b", "rb_1/rb_a", "rb_1/rb_b"]
+    assert len(checks.resistor_rows(found.units)) == 1 and {u.axis for u in found.units} == {1}
+
+    # dummy heads that reach separate buses named vss are not joined
+    split = checks.extract(cases["res_dummies_joined_by_label"])
+    assert not any(u.dummy for u in split.units)
+
+    rotated = checks.extract(cases["res_rotated_pass"])
+    assert {u.axis for u in rotated.units} == {0} and len(checks.resistor_rows(rotated.units)) == 1
+
+
+def test_resistors_leave_quad_alone(cases):
+    found = checks.extract(cases["res_beside_quad"])
+    alone = checks.extract(cases["centroid_pass"])
+    print(f"{len(found.fingers)} fingers, {len(found.units)} units")
+    assert found.fingers == alone.fingers
+    assert len(found.units) == 6 and sum(u.dummy for u in found.units) == 2
+
+
+@pytest.mark.parametrize("name, message", [
+    ("res_head_missing", "touches 1 poly head where 2 are needed"),
+    ("res_head_uncontacted", "has no licon"),
+    ("res_body_without_poly", "covers no poly"),
+])
+def test_unresolved_resistor_fails(cases, name, message):
+    result = run_cli(cases[name])
+    assert result.returncode == 2
+    assert "ERROR" in result.stderr and message in result.stderr
+    assert "PASS" not in result.stdout
+
+
 def test_draw_cases_script(tmp_path):
     result = subprocess.run([sys.executable, str(ROOT / "tests/cases/draw_cases.py"), str(tmp_path)],
                             capture_output=True, text=True, timeout=120)
@@ -258,13 +420,19 @@ def test_draw_cases_script(tmp_path):
 @pytest.mark.parametrize("name", BUILT)
 def test_built_cells_pass(built, name):
     found = checks.extract(built[name])
-    print(f"{name}: {len(found.fingers)} fingers, {len(found.taps)} tap shapes")
+    print(f"{name}: {len(found.fingers)} fingers, {len(found.units)} resistor units, {len(found.taps)} tap shapes")
     assert checks.check_common_centroid(found.fingers) == []
     assert checks.check_end_dummies(found.fingers) == []
+    assert checks.check_resistor_end_dummies(found.units) == []
     assert checks.check_guard_rings(found.fingers, found.taps) == []
-    if name != "coemix_guard_ring":
-        assert any(f.dummy for f in found.fingers)
+    if name.startswith("coemix_quad"):
+        assert any(f.dummy for f in found.fingers) and found.units == []
         assert len(checks.devices_of(found.fingers)) == 4
+    if name.startswith("coemix_res"):
+        rows = checks.resistor_rows(found.units)
+        assert found.fingers == [] and len(rows) == 1
+        assert len(found.units) == sum(REFERENCE[name].units.values()) + 2
+        assert [u for u in found.units if u.dummy] == [rows[0][0], rows[0][-1]]
 
 
 def test_cli_passes_built_cells(built):
@@ -272,6 +440,8 @@ def test_cli_passes_built_cells(built):
     assert result.returncode == 0
     assert result.stdout.count("PASS") == 3 * len(built)
     assert "no MOS fingers, nothing to check" in result.stdout
+    assert "PASS end_dummies check (no MOS fingers or resistor units, nothing to check)" in result.stdout
+    assert result.stdout.count("PASS end_dummies check\n") == len(built) - 1
 
 
 # Unusable files

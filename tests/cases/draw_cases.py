@@ -1,5 +1,6 @@
 # Synthetic check cases
 import sys
+from collections import defaultdict
 from pathlib import Path
 
 import klayout.db as db
@@ -7,6 +8,7 @@ import klayout.db as db
 DIFF = (65, 20)
 TAP = (65, 44)
 POLY = (66, 20)
+RESISTOR = (66, 13)
 LICON = (66, 44)
 LI1 = (67, 20)
 MCON = (67, 44)
@@ -28,10 +30,24 @@ RING = 0.41
 RING_MARGIN = 1.0
 RING_GAP = 0.27
 
+# Resistor row geometry (um)
+UNIT_WIDTH = 0.69
+UNIT_SPACING = 0.48
+UNIT_PITCH = UNIT_WIDTH + UNIT_SPACING
+BODY = 4.0
+HEAD = 1.0
+TRACK_FIRST = 0.8
+TRACK_PITCH = 0.8
+TRACK = 0.4
+STUB = 0.3
+ROW_SPACING = 4.0
+QUAD_CLEARANCE = 5.0
+
 GATES = {"A": "ga", "B": "gb", "C": "gc", "D": "gd"}
 ROW = "ABCDDCBA"
+RESISTORS = "ABBA"
 
-CASES = {
+MOS_CASES = {
     "centroid_pass": {},
     "centroid_swapped": {"row": "BACDDCBA"},
     "no_first_dummy": {"first_dummy": False},
@@ -39,6 +55,27 @@ CASES = {
     "ring_gap": {"ring_gap": RING_GAP},
     "split_drain_bus": {"split_drain": True},
 }
+
+# Resistor rows listed bottom to top
+RESISTOR_CASES = {
+    "res_pass": {"rows": [{}]},
+    "res_no_first_dummy": {"rows": [{"first_dummy": False}]},
+    "res_no_last_dummy": {"rows": [{"last_dummy": False}]},
+    "res_end_in_series": {"rows": [{"order": "AABB", "first_dummy": False}]},
+    "res_end_on_vss": {"rows": [{"tail": [("vss", "rt_b")]}]},
+    "res_dummies_joined_by_label": {"rows": [{"strap": False}]},
+    "res_two_rows": {"rows": [{"first_dummy": False}, {"order": "CDDC", "last_dummy": False}]},
+    "res_two_rows_swapped": {"rows": [{"order": "CDDC", "last_dummy": False}, {"first_dummy": False}]},
+    "res_rotated_pass": {"rows": [{}], "rotate": True},
+    "res_rotated_no_last_dummy": {"rows": [{"last_dummy": False}], "rotate": True},
+    "res_beside_quad": {"rows": [{}], "quad": True},
+    "res_beside_quad_no_first_dummy": {"rows": [{"first_dummy": False}], "quad": True},
+    "res_head_missing": {"rows": [{"head_missing": 2}]},
+    "res_head_uncontacted": {"rows": [{"licon_missing": 2}]},
+    "res_body_without_poly": {"rows": [{"bare_body": True}]},
+}
+
+CASES = {**MOS_CASES, **RESISTOR_CASES}
 
 
 class Drawing:
@@ -141,12 +178,105 @@ def draw_ring(drawing, inner, gap=None):
     drawing.label(LI1_LABEL, "vss", X0 + RING / 2, (y0 + y1) / 2)
 
 
+def resistor_units(order=RESISTORS, first_dummy=True, last_dummy=True, tail=()):
+    """Bottom and top net of every unit, the units of a resistor in series with alternating ends."""
+    counts = {letter: order.count(letter) for letter in order}
+    seen = defaultdict(int)
+    units = [("vss", "vss")] * first_dummy
+    for letter in order:
+        resistor = "r" + letter.lower()
+        nodes = [f"{resistor}_a"] + [f"{resistor}_{i}" for i in range(1, counts[letter])] + [f"{resistor}_b"]
+        k = seen[letter]
+        seen[letter] += 1
+        units.append((nodes[k], nodes[k + 1]) if k % 2 == 0 else (nodes[k + 1], nodes[k]))
+    return units + [("vss", "vss")] * last_dummy + list(tail)
+
+
+def draw_resistor_row(drawing, x, y, strap=True, head_missing=None, licon_missing=None, bare_body=False,
+                      **options):
+    """Poly resistor units with li1 stubs to met1 buses, and dummies whose heads an li1 strap joins."""
+    units = resistor_units(**options)
+    right = x + len(units) * UNIT_PITCH - UNIT_SPACING
+    strapped = [strap and bottom == top for bottom, top in units]
+    tracks = {"bottom": [], "top": []}
+    for k, (bottom, top) in enumerate(units):
+        for side, net in (("bottom", bottom), ("top", top)):
+            if net not in tracks[side] and not (side == "top" and strapped[k]):
+                tracks[side].append(net)
+
+    def track_y(side, net):
+        offset = HEAD + TRACK_FIRST + tracks[side].index(net) * TRACK_PITCH
+        return y - offset if side == "bottom" else y + BODY + offset
+
+    # draw units: poly with its body marked, heads with licon and li1
+    for k, (bottom, top) in enumerate(units):
+        x0 = x + k * UNIT_PITCH
+        cx = x0 + UNIT_WIDTH / 2
+        has_top = k != head_missing
+        drawing.box(POLY, x0, y - HEAD, x0 + UNIT_WIDTH, y + BODY + HEAD * has_top)
+        drawing.box(RESISTOR, x0, y, x0 + UNIT_WIDTH, y + BODY)
+        heads = {"bottom": y - HEAD / 2, "top": y + BODY + HEAD / 2}
+        if not has_top:
+            del heads["top"]
+        for side, hy in heads.items():
+            drawing.box(LI1, x0, hy - HEAD / 2 + 0.1, x0 + UNIT_WIDTH, hy + HEAD / 2 - 0.1)
+            if not (side == "top" and k == licon_missing):
+                drawing.square(LICON, cx, hy)
+
+        # join dummy heads over the body
+        if strapped[k]:
+            drawing.box(LI1, cx - STUB / 2, heads["bottom"], cx + STUB / 2, heads["top"])
+
+        # run stubs to the buses, with mcon where they land
+        for side, net in (("bottom", bottom), ("top", top)):
+            if side not in heads or (side == "top" and strapped[k]):
+                continue
+            track = track_y(side, net)
+            drawing.box(LI1, cx - STUB / 2, min(heads[side], track - STUB / 2),
+                        cx + STUB / 2, max(heads[side], track + STUB / 2))
+            drawing.square(MCON, cx, track)
+
+    # buses with their labels
+    for side, nets in tracks.items():
+        for net in nets:
+            track = track_y(side, net)
+            drawing.box(MET1, x - 0.3, track - TRACK / 2, right + 0.3, track + TRACK / 2)
+            drawing.label(MET1_LABEL, net, x - 0.2, track)
+
+    # add a body marker with no poly under it
+    if bare_body:
+        drawing.box(RESISTOR, right + UNIT_SPACING, y, right + UNIT_SPACING + UNIT_WIDTH, y + BODY)
+
+    # return the outline of the row and its buses
+    low = min([y - HEAD] + [track_y("bottom", net) - TRACK / 2 for net in tracks["bottom"]])
+    high = max([y + BODY + HEAD] + [track_y("top", net) + TRACK / 2 for net in tracks["top"]])
+    return (x - 0.3, low, right + 0.3, high)
+
+
+def draw_resistor_case(drawing, rows, quad=False, rotate=False):
+    x = y = 0.0
+    if quad:
+        x0, y0, x1, y1 = draw_row(drawing)
+        draw_ring(drawing, (x0 - RING_MARGIN, y0 - RING_MARGIN, x1 + RING_MARGIN, y1 + RING_MARGIN))
+        x = x1 + RING_MARGIN + RING + QUAD_CLEARANCE
+
+    # stack the rows along the units' long axis
+    for options in rows:
+        box = draw_resistor_row(drawing, x, y, **options)
+        y += box[3] - box[1] + ROW_SPACING
+    if rotate:
+        drawing.layout.transform(db.DCplxTrans(1, 90, False, 0, 0))
+
+
 def draw_case(name, folder):
     options = dict(CASES[name])
-    gap = options.pop("ring_gap", None)
     drawing = Drawing(name)
-    x0, y0, x1, y1 = draw_row(drawing, **options)
-    draw_ring(drawing, (x0 - RING_MARGIN, y0 - RING_MARGIN, x1 + RING_MARGIN, y1 + RING_MARGIN), gap)
+    if name in RESISTOR_CASES:
+        draw_resistor_case(drawing, **options)
+    else:
+        gap = options.pop("ring_gap", None)
+        x0, y0, x1, y1 = draw_row(drawing, **options)
+        draw_ring(drawing, (x0 - RING_MARGIN, y0 - RING_MARGIN, x1 + RING_MARGIN, y1 + RING_MARGIN), gap)
     path = Path(folder) / f"{name}.gds"
     drawing.write(path)
     return path
