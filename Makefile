@@ -3,7 +3,7 @@ PYTHON ?= python3
 CELLS = coemix_quad coemix_quad_small coemix_quad_rows4 coemix_res_rs_rg coemix_res_rf coemix_guard_ring coemix_core
 CELLS_GDS = $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all layouts layout-check wire-lvs test signoff check clean
+.PHONY: all layouts layout-check wire-lvs res-check test signoff check clean
 
 all: layouts
 
@@ -19,6 +19,11 @@ layout-check:
 wire-lvs:
 	$(PYTHON) -m coemix.wire_lvs coemix_guard_ring
 
+# Hold the reference resistors against a hand calculation
+res-check:
+	signoff extract signoff/primitives.toml coemix_res_rs_rg coemix_res_rf
+	$(PYTHON) -m coemix.resistance
+
 test:
 	$(PYTHON) -m pytest -q
 
@@ -28,7 +33,7 @@ signoff:
 
 check: all
 	$(PYTHON) -m pytest -q
-	$(MAKE) layout-check wire-lvs
+	$(MAKE) layout-check wire-lvs res-check
 	signoff run signoff/primitives.toml
 	signoff run signoff/mixer.toml
 
