@@ -73,11 +73,11 @@ def render(point, folder, library):
     return folder / DECK
 
 
-def run(folder, timeout=TIMEOUT):
+def run(folder, timeout=TIMEOUT, deck=DECK, output=OUTPUT):
     # remove any earlier output so that a silent ngspice cannot pass off a stale file
-    (folder / OUTPUT).unlink(missing_ok=True)
+    (folder / output).unlink(missing_ok=True)
     try:
-        result = subprocess.run(["ngspice", "-b", DECK], cwd=folder, capture_output=True, text=True,
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
                                 timeout=timeout)
     except subprocess.TimeoutExpired:
         raise BenchError(f"ngspice ran longer than {timeout} s in {folder}") from None
@@ -88,7 +88,7 @@ def run(folder, timeout=TIMEOUT):
     if result.returncode or errors:
         detail = errors[0] if errors else f"exit status {result.returncode}"
         raise BenchError(f"ngspice failed in {folder}: {detail}")
-    return folder / OUTPUT
+    return folder / output
 
 
 def read_output(path):
@@ -160,6 +160,44 @@ def row(point, m1, rejection, ground):
             f"{ground[0]:.2f},{ground[1]:.2f},{ground[2]:.2f}")
 
 
+def check_kit(wanted):
+    """Kit library and its corners, once every wanted corner is known to be there."""
+    library = kit_library()
+    corners = kit_corners(library)
+    for corner in wanted:
+        if corner not in corners:
+            raise BenchError(f"the kit has no corner {corner!r}")
+    return library, corners
+
+
+def execute(points, simulate, row, columns, jobs, keep, prefix):
+    """Simulate the points jobs at a time, print a row for each and return the exit status."""
+    if keep:
+        keep.mkdir(parents=True, exist_ok=True)
+        runs = keep
+    else:
+        runs = Path(tempfile.mkdtemp(prefix=prefix))
+
+    print(columns, flush=True)
+    start = time.monotonic()
+    pool = ThreadPoolExecutor(jobs)
+    try:
+        results = pool.map(lambda point: simulate(point, runs), points)
+        for done, result in enumerate(results, 1):
+            print(row(*result), flush=True)
+            print(f"ran {done} of {len(points)} in {time.monotonic() - start:.0f} s", file=sys.stderr, flush=True)
+    except BenchError as error:
+        pool.shutdown(cancel_futures=True)
+        hint = "" if keep else " (keep the run folders with --runs DIR)"
+        print(f"error: {error}{hint}", file=sys.stderr)
+        return 1
+    finally:
+        pool.shutdown()
+        if not keep:
+            shutil.rmtree(runs, ignore_errors=True)
+    return 0
+
+
 def sweep(start, stop, step):
     # add zero so that a point rounded to -0.0 prints as 0
     return [float(value) + 0.0 for value in np.round(np.arange(start, stop + step / 2, step), 6)]
@@ -187,39 +225,13 @@ def main(argv=None):
 
     # check the kit before starting anything
     try:
-        library = kit_library()
-        corners = kit_corners(library)
-        for corner in args.corner:
-            if corner not in corners:
-                raise BenchError(f"the kit has no corner {corner!r}")
+        library, corners = check_kit(args.corner)
     except BenchError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    if args.runs:
-        args.runs.mkdir(parents=True, exist_ok=True)
-        runs = args.runs
-    else:
-        runs = Path(tempfile.mkdtemp(prefix="quad_mix_"))
-
-    print(COLUMNS, flush=True)
-    start = time.monotonic()
-    pool = ThreadPoolExecutor(args.jobs)
-    try:
-        results = pool.map(lambda point: simulate(point, runs, library, corners, args.timeout), points)
-        for done, result in enumerate(results, 1):
-            print(row(*result), flush=True)
-            print(f"ran {done} of {len(points)} in {time.monotonic() - start:.0f} s", file=sys.stderr, flush=True)
-    except BenchError as error:
-        pool.shutdown(cancel_futures=True)
-        hint = "" if args.runs else " (keep the run folders with --runs DIR)"
-        print(f"error: {error}{hint}", file=sys.stderr)
-        return 1
-    finally:
-        pool.shutdown()
-        if not args.runs:
-            shutil.rmtree(runs, ignore_errors=True)
-    return 0
+    return execute(points, lambda point, runs: simulate(point, runs, library, corners, args.timeout),
+                   row, COLUMNS, args.jobs, args.runs, "quad_mix_")
 
 
 if __name__ == "__main__":
