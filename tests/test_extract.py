@@ -1,0 +1,145 @@
+# Device extraction tests
+import numpy as np
+import pytest
+
+from coemix import extract
+from coemix.extract import ExtractError, Parameters
+
+TRUTHS = [
+    Parameters(beta=2.5e-3, vt0=0.45, gamma=0.55, phi0=0.85, temp_c=27.0),
+    Parameters(beta=1.0e-3, vt0=0.55, gamma=0.9, phi0=0.7, temp_c=27.0),
+]
+
+
+def synthetic_sweeps(truth, scale=1.0):
+    """Sweeps on the real grid whose channel current is equation (1) itself."""
+    gate = extract.gate_grid()
+    sweeps = []
+    for drain in extract.DRAINS:
+        for body in extract.BODIES:
+            current = scale * extract._drain_current(truth, gate, extract.SOURCE, drain, body)
+            sweeps.append(extract.Sweep("synthetic", truth.temp_c, drain, body, gate, current, current))
+    return sweeps
+
+
+@pytest.mark.parametrize("truth", TRUTHS)
+def test_fit_recovers_synthetic_parameters(truth):
+    sweeps = synthetic_sweeps(truth)
+    result = extract.fit(extract.fit_points(sweeps), truth.temp_c)
+    print(f"truth {truth}\nfound {result.parameters}, rms ln {result.rms_log:.2e}")
+    assert result.points == 2 * 5 * 41
+    assert result.rms_log < 1e-6
+    for name in ("beta", "vt0", "gamma", "phi0"):
+        assert getattr(result.parameters, name) == pytest.approx(getattr(truth, name), rel=1e-4)
+
+    rows = extract.check(result.parameters, sweeps)
+    assert max(row.largest for row in rows) < 1e-4
+    assert not any(row.outside for row in rows)
+
+
+@pytest.mark.parametrize("scale", [2.0, 0.5])
+def test_factor_of_two_fails_the_check(scale):
+    truth = TRUTHS[0]
+    rows = extract.check(truth, synthetic_sweeps(truth, scale))
+    print(f"currents x{scale:g}: largest error {100 * max(row.largest for row in rows):.1f} %")
+    assert all(len(row.outside) == len(row.gate) for row in rows)
+
+
+def test_current_rises_with_gate_and_body():
+    truth = TRUTHS[0]
+    gate = extract.gate_grid()
+    low = extract._drain_current(truth, gate, 0.03, 0.2, 0.0)
+    high = extract._drain_current(truth, gate, 0.03, 0.2, 0.3)
+    assert np.all(np.diff(low) > 0)
+    assert np.all(high > low)
+
+
+# wrdata files
+
+def good_text():
+    gate = extract.gate_grid()
+    current = 1e-12 * np.exp(gate / 0.04)
+    lines = [" v-sweep         channel         terminal       "]
+    lines += [f" {g:.8e}  {i:.8e}  {i:.8e} " for g, i in zip(gate, current)]
+    return "\n".join(lines) + "\n"
+
+
+def test_good_output_parses(tmp_path):
+    path = tmp_path / "current.txt"
+    path.write_text(good_text())
+    gate, channel, terminal = extract.read_sweep(path)
+    assert len(gate) == len(channel) == len(terminal) == 61
+
+
+def drop_column(text, row):
+    lines = text.splitlines(keepends=True)
+    lines[row] = " ".join(lines[row].split()[:-1]) + "\n"
+    return "".join(lines)
+
+
+@pytest.mark.parametrize("name, damage, says", [
+    ("missing", None, "no output file"),
+    ("empty", lambda text: "", "empty output file"),
+    ("cut mid-line", lambda text: text[:text.index("\n", len(text) // 2) - 5], "ends mid-line"),
+    ("cut between rows", lambda text: "".join(text.splitlines(keepends=True)[:40]), "has 39 rows, not 61"),
+    ("garbled number", lambda text: text.replace("3.00000000e-01", "3.0000x000e-01", 1), "cannot read line"),
+    ("garbled bytes", lambda text: text[:300] + "\x00\xff\xfe" + text[303:], "not plain text|cannot read"),
+    ("lost column", lambda text: drop_column(text, 5), "does not hold 3 finite numbers"),
+    ("not a number", lambda text: text.replace("3.00000000e-01", "nan", 1), "does not hold 3 finite numbers"),
+    ("wrong header", lambda text: text.replace("channel", "chanel", 1), "has header"),
+    ("off the grid", lambda text: text.replace("5.00000000e-01", "5.05000000e-01", 1), "gate grid"),
+])
+def test_bad_output_raises(tmp_path, name, damage, says):
+    path = tmp_path / "current.txt"
+    if damage:
+        text = damage(good_text())
+        path.write_bytes(text.encode("latin-1"))
+    print(f"reading a {name} file")
+    with pytest.raises(ExtractError, match=says):
+        extract.read_sweep(path)
+
+
+def fake_ngspice(folder, body):
+    script = folder / "ngspice"
+    script.write_text("#!/bin/sh\n" + body + "\n")
+    script.chmod(0o755)
+    return str(script)
+
+
+@pytest.mark.parametrize("body, says", [
+    ("exit 0", "no output file"),
+    ("printf '%s' \"$GOOD\" > current.txt; exit 1", "ngspice failed"),
+    ("printf '%s' \"$GOOD\" > current.txt; echo 'Error: no such vector channel'", "ngspice failed"),
+])
+def test_failed_ngspice_raises(tmp_path, monkeypatch, body, says):
+    monkeypatch.setenv("GOOD", good_text())
+    ngspice = fake_ngspice(tmp_path, body)
+    with pytest.raises(ExtractError, match=says):
+        extract.run_sweep(tmp_path / "runs", "tt", 27.0, 0.2, 0.0, ngspice=ngspice)
+
+
+# Real kit
+
+def test_made_up_corner_raises(tmp_path):
+    with pytest.raises(ExtractError, match="no corner 'nokit'"):
+        extract.run_sweep(tmp_path, "nokit", 27.0, 0.2, 0.0)
+    assert extract.main(["--corner", "nokit", "--out", str(tmp_path)]) != 0
+
+    # skip the corner check, so ngspice itself must refuse the section
+    print("running ngspice at corner nokit")
+    text = extract.deck(extract.kit_library(), "nokit", 27.0, 0.2, 0.0)
+    with pytest.raises(ExtractError, match="section definition nokit not found"):
+        extract.simulate(tmp_path / "nokit", text)
+
+
+def test_real_sweeps_at_tt(tmp_path):
+    sweeps = {}
+    for body in (0.0, 0.3):
+        print(f"sweeping vb = {body:g} V at tt")
+        sweeps[body] = extract.run_sweep(tmp_path, "tt", 27.0, 0.2, body)
+
+    for body, sweep in sweeps.items():
+        print(f"vb {body:g} V: {sweep.channel[10]:.3e} A at vg 0.1 V, {sweep.channel[50]:.3e} A at vg 0.5 V")
+        assert len(sweep.gate) == 61
+        assert np.all(np.diff(sweep.channel) > 0)
+    assert np.all(sweeps[0.3].channel > sweeps[0.0].channel)
