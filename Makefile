@@ -2,14 +2,40 @@
 PYTHON ?= python3
 CELLS = coemix_quad coemix_quad_small coemix_quad_rows4 coemix_res_rs_rg coemix_res_rf coemix_guard_ring coemix_core
 CELLS_GDS = $(CELLS:%=build/gds/%.gds)
+FIT = build/extract/nfet_01v8_tt_27.json
+PARAMS = build/mixer_params.json
 
-.PHONY: all layouts layout-check wire-lvs res-check test signoff check clean
+.PHONY: all params layouts surface worked-example model-table layout-check wire-lvs res-check test signoff check clean
 
-all: layouts
+all: layouts surface
+
+# Fit equation (1) to the kit device; a missed fit check passes only while signoff/pending lists it
+$(FIT): coemix/extract.py coemix/model.py
+	rm -f $@
+	$(PYTHON) -m coemix.extract --corner tt --temp 27 || { test -s $@ && \
+		grep -q '^coemix:model:fit ' signoff/pending && echo "fit check missed, listed as coemix:model:fit"; }
+
+# Choose the design point
+$(PARAMS): $(FIT) coemix/sizing.py coemix/model.py coemix/quad_mix.py
+	$(PYTHON) -m coemix.sizing
+
+params: $(PARAMS)
 
 # Build netlists, Magic Tcl and GDS of the reference cells
-layouts:
+layouts: $(PARAMS)
 	$(PYTHON) -m coemix.build --out build
+
+# Plot the normalised peak output current over r and alpha
+surface:
+	$(PYTHON) -m coemix.surface
+
+# Recompute the paper's worked example
+worked-example:
+	$(PYTHON) -m pytest -q -rxX tests/test_model.py -k worked
+
+# Hold the model's M1 against ngspice on the quad
+model-table: $(FIT)
+	$(PYTHON) -m coemix.model_check --fingers 12
 
 # Check centroids, end dummies and ring closure on the GDS
 layout-check:
@@ -33,7 +59,7 @@ signoff:
 
 check: all
 	$(PYTHON) -m pytest -q
-	$(MAKE) layout-check wire-lvs res-check
+	$(MAKE) layout-check wire-lvs res-check model-table worked-example
 	signoff run signoff/primitives.toml
 	signoff run signoff/mixer.toml
 

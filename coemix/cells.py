@@ -1,19 +1,74 @@
 # Reference cells
+import json
+from collections.abc import Mapping
+from pathlib import Path
+
 from .blocks.mixer_core import MixerCore
 from .primitives import GuardRing, Quad, ResistorArray
 
+PARAMS = Path(__file__).resolve().parent.parent / "build" / "mixer_params.json"
+
 # Unit of 10 kOhm at tt: 1.41 um wide, 6.575 um of drawn body
+UNIT_WIDTH = 1.41
+UNIT_LENGTH = 6.575
 
-REFERENCE = {
-    "coemix_quad": Quad(name="coemix_quad", w=11.0, l=1.1, fingers=12, rows=2, isolated=True),
-    "coemix_quad_small": Quad(name="coemix_quad_small", w=2.0, l=0.5, fingers=2, rows=1, isolated=False),
-    "coemix_quad_rows4": Quad(name="coemix_quad_rows4", w=3.0, l=0.5, fingers=8, rows=4, isolated=True),
-    "coemix_res_rs_rg": ResistorArray(name="coemix_res_rs_rg", width=1.41, unit_length=6.575,
-                                      units={"rsp": 20, "rsn": 20, "rgp": 1, "rgn": 1}),
-    "coemix_res_rf": ResistorArray(name="coemix_res_rf", width=1.41, unit_length=6.575,
-                                   units={"rfp": 30, "rfn": 30}),
-    "coemix_guard_ring": GuardRing(name="coemix_guard_ring", inner=(0.0, 0.0, 10.0, 10.0), tap="p", net="vss"),
-}
 
-REFERENCE["coemix_core"] = MixerCore(name="coemix_core", quad=REFERENCE["coemix_quad"],
-                                     resistors=REFERENCE["coemix_res_rs_rg"])
+class DesignError(RuntimeError):
+    pass
+
+
+def design(path=PARAMS):
+    """The design point that coemix.sizing wrote."""
+    path = Path(path)
+    if not path.is_file():
+        raise DesignError(f"no design point at {path}; run make params (python3 -m coemix.sizing)")
+    try:
+        params = json.loads(path.read_text())
+        for key in ("finger_w_um", "finger_l_um", "fingers", "rows", "rs_units", "rg_units", "rf_units"):
+            params[key]
+    except (ValueError, KeyError, TypeError) as error:
+        raise DesignError(f"unreadable design point {path}: {error}") from None
+    return params
+
+
+def build(params):
+    quad = Quad(name="coemix_quad", w=params["finger_w_um"], l=params["finger_l_um"],
+                fingers=params["fingers"], rows=params["rows"], isolated=True)
+    network = ResistorArray(name="coemix_res_rs_rg", width=UNIT_WIDTH, unit_length=UNIT_LENGTH,
+                            units={"rsp": params["rs_units"], "rsn": params["rs_units"],
+                                   "rgp": params["rg_units"], "rgn": params["rg_units"]})
+    feedback = ResistorArray(name="coemix_res_rf", width=UNIT_WIDTH, unit_length=UNIT_LENGTH,
+                             units={"rfp": params["rf_units"], "rfn": params["rf_units"]})
+    return {
+        "coemix_quad": quad,
+        "coemix_quad_small": Quad(name="coemix_quad_small", w=2.0, l=0.5, fingers=2, rows=1, isolated=False),
+        "coemix_quad_rows4": Quad(name="coemix_quad_rows4", w=3.0, l=0.5, fingers=8, rows=4, isolated=True),
+        "coemix_res_rs_rg": network,
+        "coemix_res_rf": feedback,
+        "coemix_guard_ring": GuardRing(name="coemix_guard_ring", inner=(0.0, 0.0, 10.0, 10.0), tap="p", net="vss"),
+        "coemix_core": MixerCore(name="coemix_core", quad=quad, resistors=network),
+    }
+
+
+class Reference(Mapping):
+    """The reference cells, made from the design point when first used."""
+
+    def __init__(self):
+        self.cells = None
+
+    def load(self):
+        if self.cells is None:
+            self.cells = build(design())
+        return self.cells
+
+    def __getitem__(self, name):
+        return self.load()[name]
+
+    def __iter__(self):
+        return iter(self.load())
+
+    def __len__(self):
+        return len(self.load())
+
+
+REFERENCE = Reference()

@@ -13,6 +13,8 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
+from .model import Device, ModelError
+
 DEVICE = "sky130_fd_pr__nfet_01v8"
 LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 WIDTH, LENGTH = 11.0, 1.1
@@ -28,7 +30,6 @@ QUAD_GATE = 0.3
 TOLERANCE = 0.30
 CORES = 2
 TIMEOUT = 300
-BOLTZMANN_OVER_CHARGE = 8.617333262e-5
 
 DECK = "deck.sp"
 OUTPUT = "current.txt"
@@ -51,30 +52,14 @@ class Parameters:
     temp_c: float = 27.0
 
 
-def thermal_voltage(temp_c):
-    return BOLTZMANN_OVER_CHARGE * (temp_c + 273.15)
+def device(parameters):
+    """The model's device for a set of fitted parameters."""
+    return Device.from_record(parameters)
 
 
-def _slope_factor(parameters, vgb):
-    """Slope factor m at V_GB, NaN where the square root or m itself is not defined."""
-    p = parameters
-    radicand = np.asarray(vgb, dtype=float) - p.vt0 + (p.gamma / 2 + np.sqrt(p.phi0)) ** 2
-    with np.errstate(invalid="ignore", divide="ignore"):
-        m = 1 / (1 - p.gamma / (2 * np.sqrt(radicand)))
-    return np.where(np.isfinite(m) & (m >= 1), m, np.nan)
-
-
-def _drain_current(parameters, vg, vs, vd, vb):
-    """Equation (1) referred to the body, with the sign of the exponents corrected."""
-    p = parameters
-    phit = thermal_voltage(p.temp_c)
-    vgb = np.asarray(vg, dtype=float) - vb
-    vsb = np.asarray(vs, dtype=float) - vb
-    vdb = np.asarray(vd, dtype=float) - vb
-    m = _slope_factor(p, vgb)
-    forward = np.logaddexp(0.0, (vgb - p.vt0 - m * vsb) / (2 * m * phit))
-    reverse = np.logaddexp(0.0, (vgb - p.vt0 - m * vdb) / (2 * m * phit))
-    return 2 * m * phit ** 2 * p.beta * (forward ** 2 - reverse ** 2)
+def drain_current(parameters, gate, drain, source, body):
+    """Equation (1) from coemix.model, raising ModelError at or below flat band."""
+    return device(parameters).current(gate, drain, source, body)
 
 
 # Kit and deck
@@ -298,8 +283,12 @@ def fit(points, temp_c, starts=STARTS):
         return Parameters(float(np.exp(x[0])), float(x[1]), float(x[2]), float(x[3]), float(temp_c))
 
     def residuals(x):
+        # return NaN at flat band, so that least_squares rejects the step
+        try:
+            model = drain_current(unpack(x), points.vg, points.vd, points.vs, points.vb)
+        except ModelError:
+            return np.full(measured.shape, np.nan)
         with np.errstate(invalid="ignore", divide="ignore"):
-            model = _drain_current(unpack(x), points.vg, points.vs, points.vd, points.vb)
             return np.log(model) - measured
 
     best = None
@@ -345,7 +334,10 @@ def check(parameters, sweeps):
     for sweep in sweeps:
         window = fit_window(sweep.gate)
         gate, channel = sweep.gate[window], sweep.channel[window]
-        model = _drain_current(parameters, gate, SOURCE, sweep.drain, sweep.body)
+        try:
+            model = drain_current(parameters, gate, sweep.drain, SOURCE, sweep.body)
+        except ModelError:
+            model = np.full(channel.shape, np.nan)
         error = model / channel - 1
         error = np.where(np.isfinite(error), error, np.inf)
         junction = float(np.max(np.abs(sweep.terminal[window] - channel) / channel))
@@ -354,7 +346,13 @@ def check(parameters, sweeps):
 
 
 def quad_slope_factors(parameters):
-    return {body: float(_slope_factor(parameters, QUAD_GATE - body)) for body in BODIES}
+    factors = {}
+    for body in BODIES:
+        try:
+            factors[body] = float(device(parameters).slope(QUAD_GATE - body))
+        except ModelError:
+            factors[body] = float("nan")
+    return factors
 
 
 # Report

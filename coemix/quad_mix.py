@@ -60,12 +60,14 @@ def tag(point):
                     for key in ("corner", "temp", "vdd", "alpha", "vv", "vb"))
 
 
-def render(point, folder, library):
+def render(point, folder, library, quad=None):
+    """Write the deck for a point, with the project's coemix_quad unless another quad is given."""
     netlist = folder / f"{CELL}.spice"
-    netlist.write_text(REFERENCE[CELL].netlist())
+    netlist.write_text((quad or REFERENCE[CELL]).netlist())
 
+    rs = point.get("rs", RS)
     values = dict(temp=point["temp"], vdd=point["vdd"], vcm=point["vdd"] / 2, vb=point["vb"], vv=point["vv"],
-                  rf=RF, lo=LO, f_rf=F_RF, f_lo=F_LO, rs=RS, rg=RS * point["alpha"], step=STEP, stop=STOP)
+                  rf=RF, lo=LO, f_rf=F_RF, f_lo=F_LO, rs=rs, rg=rs * point["alpha"], step=STEP, stop=STOP)
     deck = environment.get_template(TEMPLATE).render(
         netlist=netlist.resolve(), library=library, corner=point["corner"], cell=CELL, output=OUTPUT,
         **{key: f"{value:.6g}" for key, value in values.items()})
@@ -118,8 +120,8 @@ def read_output(path):
     return time, data[:, 1], data[:, 3]
 
 
-def reduce(time, current_p, current_n):
-    """M1, rejection in dB and the vp current (least, mean, greatest in uA) over the last LO period."""
+def reduce(time, current_p, current_n, rs=RS):
+    """M1 at R_S = rs, rejection in dB and the vp current (least, mean, greatest in uA) over the last LO period."""
     window = time >= STOP - 1 / F_LO - STEP * 1e-3
     difference = (current_p - current_n)[window][:-1]
     count = len(difference)
@@ -136,7 +138,7 @@ def reduce(time, current_p, current_n):
     unwanted = [line(F_RF - 3 * F_LO), line(F_RF + 3 * F_LO)]
     if min(wanted) <= 0 or max(unwanted) <= 0:
         raise BenchError("a wanted or unwanted line is exactly zero")
-    m1 = sum(wanted) * RS / (2 * RF)
+    m1 = sum(wanted) * rs / (2 * RF)
     rejection = 20 * np.log10(min(wanted) / max(unwanted))
 
     # current that the vp source delivers into the quad
@@ -150,12 +152,12 @@ def simulate(point, runs, library, corners, timeout=TIMEOUT):
     folder = Path(tempfile.mkdtemp(prefix=tag(point) + "_", dir=runs))
     render(point, folder, library)
     output = run(folder, timeout)
-    m1, rejection, ground = reduce(*read_output(output))
+    m1, rejection, ground = reduce(*read_output(output), rs=point.get("rs", RS))
     return point, m1, rejection, ground
 
 
 def row(point, m1, rejection, ground):
-    return (f"{point['corner']},{point['temp']:g},{point['vdd']:g},{RS:g},{point['alpha']:g},"
+    return (f"{point['corner']},{point['temp']:g},{point['vdd']:g},{point.get('rs', RS):g},{point['alpha']:g},"
             f"{point['vv']:g},{point['vb']:g},{m1:.3f},{rejection:.1f},"
             f"{ground[0]:.2f},{ground[1]:.2f},{ground[2]:.2f}")
 
@@ -208,6 +210,7 @@ def main(argv=None):
     parser.add_argument("--corner", nargs="+", default=["tt"])
     parser.add_argument("--temp", nargs="+", type=float, default=[27])
     parser.add_argument("--vdd", nargs="+", type=float, default=[0.6])
+    parser.add_argument("--rs", nargs="+", type=float, default=[RS], help="R_S in ohms")
     parser.add_argument("--alpha", nargs="+", type=float, default=[0.05])
     parser.add_argument("--vv", nargs="+", type=float, default=[0.2])
     body = parser.add_mutually_exclusive_group()
@@ -219,9 +222,9 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     bodies = args.vb or (sweep(*args.vb_range) if args.vb_range else [0.25, 0.3, 0.35])
-    points = [dict(corner=corner, temp=temp, vdd=vdd, alpha=alpha, vv=vv, vb=vb)
-              for corner, temp, vdd, alpha, vv, vb in itertools.product(
-                  args.corner, args.temp, args.vdd, args.alpha, args.vv, bodies)]
+    points = [dict(corner=corner, temp=temp, vdd=vdd, rs=rs, alpha=alpha, vv=vv, vb=vb)
+              for corner, temp, vdd, rs, alpha, vv, vb in itertools.product(
+                  args.corner, args.temp, args.vdd, args.rs, args.alpha, args.vv, bodies)]
 
     # check the kit before starting anything
     try:

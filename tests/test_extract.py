@@ -4,6 +4,7 @@ import pytest
 
 from coemix import extract
 from coemix.extract import ExtractError, Parameters
+from coemix.model import Device, ModelError
 
 TRUTHS = [
     Parameters(beta=2.5e-3, vt0=0.45, gamma=0.55, phi0=0.85, temp_c=27.0),
@@ -17,7 +18,7 @@ def synthetic_sweeps(truth, scale=1.0):
     sweeps = []
     for drain in extract.DRAINS:
         for body in extract.BODIES:
-            current = scale * extract._drain_current(truth, gate, extract.SOURCE, drain, body)
+            current = scale * extract.drain_current(truth, gate, drain, extract.SOURCE, body)
             sweeps.append(extract.Sweep("synthetic", truth.temp_c, drain, body, gate, current, current))
     return sweeps
 
@@ -48,10 +49,41 @@ def test_factor_of_two_fails_the_check(scale):
 def test_current_rises_with_gate_and_body():
     truth = TRUTHS[0]
     gate = extract.gate_grid()
-    low = extract._drain_current(truth, gate, 0.03, 0.2, 0.0)
-    high = extract._drain_current(truth, gate, 0.03, 0.2, 0.3)
+    low = extract.drain_current(truth, gate, 0.2, 0.03, 0.0)
+    high = extract.drain_current(truth, gate, 0.2, 0.03, 0.3)
     assert np.all(np.diff(low) > 0)
     assert np.all(high > low)
+
+
+def test_current_is_the_model():
+    truth = TRUTHS[1]
+    gate = extract.gate_grid()
+    device = Device(beta=truth.beta, vt0=truth.vt0, gamma=truth.gamma, phi0=truth.phi0, temperature=truth.temp_c)
+    for body in extract.BODIES:
+        expected = device.current(gate, 0.2, 0.03, body)
+        assert np.array_equal(extract.drain_current(truth, gate, 0.2, 0.03, body), expected)
+
+
+# A gate of 0.1 V on a body of 0.45 V is below flat band when vt0 is 1.5 V
+FLAT_BAND_START = (3e-3, 1.5, 0.01, 0.05)
+
+
+def test_flat_band_fails_the_check():
+    truth = Parameters(*FLAT_BAND_START)
+    with pytest.raises(ModelError):
+        extract.drain_current(truth, extract.gate_grid(), 0.2, 0.03, 0.45)
+    rows = extract.check(truth, synthetic_sweeps(TRUTHS[0]))
+    assert all(len(row.outside) == len(row.gate) for row in rows if row.sweep.body == 0.45)
+
+
+def test_fit_skips_a_start_at_flat_band():
+    truth = TRUTHS[0]
+    points = extract.fit_points(synthetic_sweeps(truth))
+    result = extract.fit(points, truth.temp_c, starts=[FLAT_BAND_START, extract.STARTS[0]])
+    print(f"found {result.parameters} after a start at flat band")
+    assert result.parameters.beta == pytest.approx(truth.beta, rel=1e-4)
+    with pytest.raises(ExtractError, match="no starting point"):
+        extract.fit(points, truth.temp_c, starts=[FLAT_BAND_START])
 
 
 # wrdata files

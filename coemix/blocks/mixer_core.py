@@ -40,8 +40,13 @@ class MixerCore(Primitive):
             raise ValueError("the mixer core needs the isolated quad")
         if list(self.resistors.units) != ["rsp", "rsn", "rgp", "rgn"]:
             raise ValueError("the resistor array must hold rsp, rsn, rgp and rgn in that order")
-        if self.resistors.units["rgp"] != 1 or self.resistors.units["rgn"] != 1:
-            raise ValueError("each R_G is one unit, so that its vss end leaves on the left")
+        if self.resistors.units["rsp"] != self.resistors.units["rsn"] or \
+                self.resistors.units["rgp"] != self.resistors.units["rgn"]:
+            raise ValueError("the two sides of the network must have equal units")
+
+    def b_side(self, resistor):
+        """Track on which a resistor's b end leaves: its last unit's free head."""
+        return "top" if self.resistors.units[resistor] % 2 else "bottom"
 
     def context(self):
         self.check()
@@ -74,16 +79,16 @@ class MixerCore(Primitive):
             y = r.track_y(resistor, "bottom") + dy
             out.label(net, "m3", left, y - 0.25, left + 0.5, y + 0.25)
 
-        # C nodes: R_S end (bottom track) and R_G end (top track) up to the quad's spines on metal4
+        # C nodes: the b ends of R_S and R_G up to the quad's spines on metal4
         width = len(self.quad.row_devices()) * self.quad.pitch + 0.29
         _, spines = self.quad.spine_centres(width)
         for net, (rs, rg), x, level in (("cp", ("rsp", "rgp"), right - 1.6, 0.0),
                                         ("cn", ("rsn", "rgn"), right - 0.6, 1.5)):
-            low = r.track_y(rs, "bottom") + dy
-            high = r.track_y(rg, "top") + dy
+            low = r.track_y(rs, self.b_side(rs)) + dy
+            high = r.track_y(rg, self.b_side(rg)) + dy
             via3(out, x, low)
             via3(out, x, high)
-            out.rect("m4", x - M4 / 2, low - M4 / 2, x + M4 / 2, level + M4 / 2)
+            out.rect("m4", x - M4 / 2, min(low, high) - M4 / 2, x + M4 / 2, level + M4 / 2)
             out.rect("m4", spines[net] - M4 / 2, level - M4 / 2, x + M4 / 2, level + M4 / 2)
             via3(out, spines[net], level)
 
