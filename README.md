@@ -33,13 +33,21 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `
 |---|---|
 | coemix/primitives/ | the quad, the resistor array and the guard ring |
 | coemix/blocks/ | the mixer core (quad with R_S and R_G) |
-| coemix/templates/ | Jinja2 SPICE templates |
-| coemix/cells.py | the reference cells that `signoff/primitives.toml` judges |
+| coemix/templates/ | Jinja2 SPICE templates and bench decks |
+| coemix/cells.py | the reference cells that `signoff/primitives.toml` judges, sized from `build/mixer_params.json` |
 | coemix/build.py | writes netlists and Tcl and runs Magic |
+| coemix/model.py, surface.py | equations (1) to (3) of the paper and the normalised surface |
+| coemix/extract.py | the fit of the model to nfet_01v8 |
+| coemix/sizing.py | the design point, written to `build/mixer_params.json` |
+| coemix/quad_mix.py, core_mix.py | mixing benches of the quad and the core with ideal virtual grounds |
+| coemix/model_check.py | the model against ngspice on the quad |
+| coemix/resistance.py | the reference resistors against a hand calculation |
 | coemix/layout_checks.py | common centroid, end dummies and ring closure on the GDS |
 | coemix/wire_lvs.py | the LVS that stands in for signoff on a cell with no device |
-| benches/ | ngspice decks |
+| benches/ | ngspice decks that signoff runs |
 | tests/ | pytest, with inputs in tests/cases and planted faults in tests/faults |
-| doc/ | design review table and reports |
+| doc/ | user guide pages, reports and the design review table |
+
+`make` also runs the device fit and the sizing, which take about three minutes of ngspice runs, and `make check` runs the tests, the own checks (`layout-check`, `wire-lvs`, `res-check`, `model-table`, `worked-example`) and both sign-off configurations.
 
 Note that the Python packages are the ones the specification names. KLayout's Python module comes from PyPI as `klayout`.
