@@ -32,7 +32,7 @@ Placement
 
 Every row is one continuous diffusion. Its fingers follow the group M1 M2 M4 M3 M3 M4 M2 M1, so the diffusion runs vp cp vn cn vp cn vn cp vp and each group starts and ends on vp. A group is symmetric about its own centre, so every device's centroid lies on the row centre, and every row holds the same share of each device, so the centroids also meet in y. Each row ends in a dummy finger at both ends, with both diffusions on vp and its gate on the body net.
 
-The C nets leave each row upwards and the V nets downwards, on metal1 strips to metal2 buses. The gates are contacted on li buses above and below the row. Rows alternate which LO gate is contacted on top, so lop and lon see the same routing over the array. The buses reach metal3 spines on both sides of the array, where the ports are labelled.
+The C nets leave each row upwards and the V nets downwards, on metal1 strips to metal2 buses. The p and n nets swap their near and far buses from one row to the next, so cp and cn, and vp and vn, see the same wiring. The gates are contacted on li buses above and below the row. Rows alternate which LO gate is contacted on top, so lop and lon see the same routing over the array. The buses reach metal3 spines on both sides of the array, where the ports are labelled.
 
 You choose the cell with these parameters.
 

@@ -166,7 +166,7 @@ class Quad(Primitive):
             out.rect("li", cx - half, 0.06, cx + half, w - 0.06)
             out.rect("ndc", cx - half, 0.14, cx + half, w - 0.14)
             out.rect("mcon", cx - half, 0.14, cx + half, w - 0.14)
-            bus = self.bus_y(net)
+            bus = self.bus_y(net, row)
             if bus[0] > 0:
                 out.rect("m1", cx - STRIP / 2, 0.08, cx + STRIP / 2, bus[1] - 0.05)
             else:
@@ -194,13 +194,15 @@ class Quad(Primitive):
                 out.rect("pc", x0 + 0.1, -GATE_CONTACT[1], x1 - 0.1, -GATE_CONTACT[0])
         return out, width
 
-    def bus_y(self, net):
-        """Vertical extent of a row's bus for a net, relative to the diffusion."""
-        w = self.w
+    def bus_y(self, net, row):
+        """Vertical extent of a row's bus for a net, relative to the diffusion.
+
+        The p and n nets swap their near and far buses from row to row, so both sides see the same wiring.
+        """
+        near = ("cp", "vp") if row % 2 == 0 else ("cn", "vn")
+        low, high = NEAR_BUS if net in near else FAR_BUS
         if net in ("cp", "cn"):
-            low, high = NEAR_BUS if net == "cp" else FAR_BUS
-            return (w + low, w + high)
-        low, high = NEAR_BUS if net == "vp" else FAR_BUS
+            return (self.w + low, self.w + high)
         return (-high, -low)
 
     def row_pitch(self):
@@ -242,7 +244,7 @@ class Quad(Primitive):
                 for x in (left[net], right[net]):
                     self.stack(out, x, dy + (y0 + y1) / 2)
             for net in ("cp", "cn", "vp", "vn"):
-                y0, y1 = self.bus_y(net)
+                y0, y1 = self.bus_y(net, row)
                 out.rect("m2", left[net] - SPINE_WIDTH / 2, dy + y0, right[net] + SPINE_WIDTH / 2, dy + y1)
                 for x in (left[net], right[net]):
                     out.rect("via2", x - 0.14, dy + (y0 + y1) / 2 - 0.14, x + 0.14, dy + (y0 + y1) / 2 + 0.14)
