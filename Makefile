@@ -10,13 +10,13 @@ PARAMS = build/mixer_params.json
 all: layouts surface
 
 # Fit equation (1) to the kit device; a missed fit check passes only while signoff/pending lists it
-$(FIT): coemix/extract.py coemix/model.py
+$(FIT): coemix/extract.py coemix/model.py coemix/spice.py
 	rm -f $@
 	$(PYTHON) -m coemix.extract --corner tt --temp 27 || { test -s $@ && \
 		grep -q '^coemix:model:fit ' signoff/pending && echo "fit check missed, listed as coemix:model:fit"; }
 
 # Choose the design point
-$(PARAMS): $(FIT) coemix/sizing.py coemix/model.py coemix/quad_mix.py
+$(PARAMS): $(FIT) coemix/sizing.py coemix/model.py coemix/model_check.py coemix/quad_mix.py coemix/spice.py
 	$(PYTHON) -m coemix.sizing
 
 params: $(PARAMS)

@@ -1,9 +1,6 @@
 # nfet_01v8 extraction
 import argparse
 import json
-import os
-import re
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -13,10 +10,10 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
+from . import spice
 from .model import Device, ModelError
 
 DEVICE = "sky130_fd_pr__nfet_01v8"
-LIBRARY = "sky130A/libs.tech/combined/sky130.lib.spice"
 WIDTH, LENGTH = 11.0, 1.1
 DIFFUSION = 0.29
 
@@ -33,7 +30,6 @@ TIMEOUT = 300
 
 DECK = "deck.sp"
 OUTPUT = "current.txt"
-LOG = "ngspice.log"
 COLUMNS = ["v-sweep", "channel", "terminal"]
 
 
@@ -65,23 +61,7 @@ def drain_current(parameters, gate, drain, source, body):
 # Kit and deck
 
 def kit_library():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise ExtractError("PDK_ROOT is not set")
-    library = Path(root) / LIBRARY
-    if not library.is_file():
-        raise ExtractError(f"no kit library at {library}")
-    return library
-
-
-def kit_corners(library):
-    # keep two-word .lib lines, since the include lines carry a path as well
-    names = set()
-    for line in library.read_text(errors="replace").splitlines():
-        words = line.split()
-        if len(words) == 2 and words[0].lower() == ".lib":
-            names.add(words[1].lower())
-    return names
+    return spice.kit_library(raises=ExtractError)
 
 
 def gate_grid():
@@ -138,59 +118,15 @@ def simulate(folder, text, ngspice="ngspice", timeout=TIMEOUT):
     """Run one deck in its own folder and return the output path, raising on any sign of failure."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-
-    # remove old output so that a silent ngspice cannot pass off a stale file
-    for name in (OUTPUT, LOG):
-        (folder / name).unlink(missing_ok=True)
     (folder / DECK).write_text(text)
-
-    try:
-        result = subprocess.run([ngspice, "-b", DECK], cwd=folder, capture_output=True, text=True,
-                                timeout=timeout)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise ExtractError(f"ngspice did not run in {folder}: {error}") from None
-    log = result.stdout + result.stderr
-    (folder / LOG).write_text(log)
-
-    # check the log too, because errors inside .control leave the exit status at 0
-    errors = [line.strip() for line in log.splitlines() if re.search(r"\berror\b", line, re.I)]
-    if result.returncode or errors:
-        detail = errors[0] if errors else f"exit status {result.returncode}"
-        raise ExtractError(f"ngspice failed in {folder}: {detail}")
-    return folder / OUTPUT
+    return spice.run(folder, DECK, OUTPUT, timeout, ngspice, raises=ExtractError)
 
 
 def read_sweep(path):
     """Gate voltage, channel and terminal currents of one complete wrdata file."""
-    path = Path(path)
-    if not path.is_file():
-        raise ExtractError(f"no output file {path}")
-    raw = path.read_bytes()
-    if not raw.strip():
-        raise ExtractError(f"empty output file {path}")
-    if not raw.endswith(b"\n"):
-        raise ExtractError(f"output file {path} ends mid-line")
-    try:
-        lines = raw.decode("ascii").splitlines()
-    except UnicodeDecodeError:
-        raise ExtractError(f"output file {path} is not plain text") from None
-
-    # check the header, then every row for three finite numbers
-    if lines[0].split() != COLUMNS:
-        raise ExtractError(f"output file {path} has header {lines[0].strip()!r}, not {' '.join(COLUMNS)!r}")
-    rows = []
-    for number, line in enumerate(lines[1:], 2):
-        words = line.split()
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise ExtractError(f"cannot read line {number} of {path}: {line.strip()!r}") from None
-        if len(values) != len(COLUMNS) or not all(np.isfinite(values)):
-            raise ExtractError(f"line {number} of {path} does not hold {len(COLUMNS)} finite numbers")
-        rows.append(values)
+    data = spice.read_table(path, len(COLUMNS), COLUMNS, raises=ExtractError)
 
     # check the gate grid
-    data = np.array(rows).reshape(-1, len(COLUMNS))
     grid = gate_grid()
     if len(data) != len(grid):
         raise ExtractError(f"output file {path} has {len(data)} rows, not {len(grid)}")
@@ -205,7 +141,7 @@ def folder_name(drain, body):
 
 def run_sweep(out, corner, temp_c, drain, body, ngspice="ngspice"):
     library = kit_library()
-    if corner.lower() not in kit_corners(library):
+    if corner.lower() not in spice.kit_corners(library):
         raise ExtractError(f"the kit has no corner {corner!r}")
     folder = Path(out) / folder_name(drain, body)
     path = simulate(folder, deck(library, corner, temp_c, drain, body), ngspice)
@@ -221,7 +157,7 @@ def run_sweep(out, corner, temp_c, drain, body, ngspice="ngspice"):
 
 def run_sweeps(out, corner, temp_c, jobs=CORES, ngspice="ngspice"):
     library = kit_library()
-    if corner.lower() not in kit_corners(library):
+    if corner.lower() not in spice.kit_corners(library):
         raise ExtractError(f"the kit has no corner {corner!r}")
     conditions = [(drain, body) for drain in DRAINS for body in BODIES]
     start = time.monotonic()

@@ -1,9 +1,7 @@
 # Quad mixing bench
 import argparse
 import itertools
-import os
 import shutil
-import subprocess
 import sys
 import tempfile
 import time
@@ -12,14 +10,15 @@ from pathlib import Path
 
 import numpy as np
 
+from . import spice
 from .cells import REFERENCE
 from .primitives.base import environment
+from .spice import kit_corners
 
 CELL = "coemix_quad"
 TEMPLATE = "quad_mix.sp.j2"
 DECK = "quad_mix.sp"
 OUTPUT = "quad_mix.txt"
-LOG = "ngspice.log"
 
 F_RF, F_LO = 2e6, 50e3
 RF, LO = 0.1, 0.2
@@ -36,23 +35,7 @@ class BenchError(RuntimeError):
 
 
 def kit_library():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise BenchError("PDK_ROOT is not set")
-    library = Path(root) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    if not library.is_file():
-        raise BenchError(f"no kit library at {library}")
-    return library
-
-
-def kit_corners(library):
-    # collect the section names; include lines carry a path as well and have three words
-    names = set()
-    for line in library.read_text().splitlines():
-        words = line.split()
-        if len(words) == 2 and words[0].lower() == ".lib":
-            names.add(words[1])
-    return names
+    return spice.kit_library(raises=BenchError)
 
 
 def tag(point):
@@ -76,41 +59,14 @@ def render(point, folder, library, quad=None):
 
 
 def run(folder, timeout=TIMEOUT, deck=DECK, output=OUTPUT):
-    # remove any earlier output so that a silent ngspice cannot pass off a stale file
-    (folder / output).unlink(missing_ok=True)
-    try:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
-                                timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"ngspice ran longer than {timeout} s in {folder}") from None
-    log = result.stdout + result.stderr
-    (folder / LOG).write_text(log)
-
-    errors = [line.strip() for line in log.splitlines() if line.lstrip().lower().startswith("error")]
-    if result.returncode or errors:
-        detail = errors[0] if errors else f"exit status {result.returncode}"
-        raise BenchError(f"ngspice failed in {folder}: {detail}")
-    return folder / output
+    return spice.run(folder, deck, output, timeout, raises=BenchError)
 
 
 def read_output(path):
     """Time and the two virtual-ground currents of a complete run."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"no output file {path}")
-    text = path.read_bytes()
-    if not text.strip():
-        raise BenchError(f"empty output file {path}")
-    if not text.endswith(b"\n"):
-        raise BenchError(f"output file {path} ends mid-line")
-    try:
-        data = np.loadtxt(text.decode("ascii").splitlines(), ndmin=2)
-    except ValueError as error:
-        raise BenchError(f"unreadable output file {path}: {error}") from None
+    data = spice.read_table(path, 4, raises=BenchError)
 
     # check the layout: time, i(vvp), time, i(vvn) on a uniform grid from 0 to the stop time
-    if data.shape[1] != 4 or not np.all(np.isfinite(data)):
-        raise BenchError(f"output file {path} does not hold two finite current columns")
     time = data[:, 0]
     rows = round(STOP / STEP) + 1
     if len(time) != rows or not np.array_equal(time, data[:, 2]):

@@ -4,13 +4,13 @@ import ast
 import math
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from itertools import combinations
 from pathlib import Path
 
+from . import spice
 from .cells import REFERENCE
 from .primitives import ResistorArray
 from .primitives.resistor_array import EXTRACTED_EXTRA
@@ -23,6 +23,7 @@ TOLERANCE = 0.02
 BIAS = 0.01
 LEAK_LIMIT = 1e-3
 CORES = 2
+TIMEOUT = 600
 VIEWS = ("schematic", "extracted")
 
 
@@ -37,10 +38,11 @@ class SimulationError(Exception):
 # Kit text
 
 def kit_folder():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise KitError("PDK_ROOT is not set")
-    return Path(root) / os.environ.get("PDK", "sky130A") / "libs.tech/combined"
+    return spice.kit_folder(os.environ.get("PDK", spice.KIT), raises=KitError)
+
+
+def kit_library():
+    return spice.kit_library(os.environ.get("PDK", spice.KIT), raises=KitError)
 
 
 def read_kit(path):
@@ -162,10 +164,6 @@ class Scope:
         if name in self.expressions:
             return self.origin.get(name, "")
         return self.outer.where(name) if self.outer else ""
-
-
-def corners(folder):
-    return [line.split()[1] for line in statements(read_kit(folder / LIBRARY)) if line.startswith(".lib ")]
 
 
 def corner_scope(folder, corner):
@@ -415,25 +413,12 @@ def measure(netlist, cell, ports, resistor, folder, corner="tt", temp=27.0, ngsp
     if f"{resistor}_a" not in ports or f"{resistor}_b" not in ports:
         raise SimulationError(f"{cell} has no ports {resistor}_a and {resistor}_b")
 
-    # clear the last run's output
     folder.mkdir(parents=True, exist_ok=True)
-    for old in ("current.txt", "ngspice.log"):
-        (folder / old).unlink(missing_ok=True)
     (folder / "deck.sp").write_text(deck(netlist, cell, ports, resistor, corner, temp))
-
-    try:
-        result = subprocess.run([ngspice, "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
-    except (OSError, subprocess.TimeoutExpired) as error:
-        raise SimulationError(f"ngspice did not run in {folder}: {error}") from None
-    log = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(log)
-    errors = [line.strip() for line in log.splitlines() if re.search(r"\berror\b", line, re.I)]
-    if result.returncode or errors:
-        detail = errors[0] if errors else f"exit {result.returncode}"
-        raise SimulationError(f"ngspice failed in {folder}: {detail}")
+    output = spice.run(folder, "deck.sp", "current.txt", TIMEOUT, ngspice, raises=SimulationError)
 
     # refuse current that leaves by another port, as it does when equal resistors swap a label
-    drive, sink = read_currents(folder / "current.txt")
+    drive, sink = read_currents(output)
     if abs(drive - sink) > LEAK_LIMIT * drive:
         raise SimulationError(f"{resistor}: {drive:.4e} A goes in at {resistor}_a but {sink:.4e} A comes out at {resistor}_b")
     return BIAS / sink
@@ -512,7 +497,7 @@ def check(cells, netlists, out, corner="tt", temp=27.0, ngspice="ngspice"):
     # simulate both views, two runs at a time, once the corner is known to exist
     jobs = [(view, cell, resistor) for view in VIEWS for cell in cells for resistor in cell.units]
     try:
-        if corner.lower() not in corners(kit_folder()):
+        if corner.lower() not in spice.kit_corners(kit_library()):
             raise KitError(f"{LIBRARY} has no section {corner}")
     except KitError as error:
         print(f"no simulation: {error}", flush=True)

@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import minimize_scalar
 
-from . import model, quad_mix
+from . import model, model_check, quad_mix
 from .primitives import Quad
 
 FIT = Path("build/extract/nfet_01v8_tt_27.json")
@@ -72,15 +72,11 @@ class Candidate:
 
 
 def load_finger(path=FIT):
-    path = Path(path)
-    if not path.is_file():
-        raise SizingError(f"no device fit at {path}; run python3 -m coemix.extract first")
     try:
-        record = json.loads(path.read_text())
-        parameters = record["parameters"]
-        return model.Device.from_record({**parameters, "temp_c": record["temp_c"]})
-    except (ValueError, KeyError, TypeError) as error:
-        raise SizingError(f"unreadable device fit {path}: {error}") from None
+        finger, _, _ = model_check.load_fit(path)
+    except model_check.CheckError as error:
+        raise SizingError(f"{error}; run python3 -m coemix.extract first") from None
+    return finger
 
 
 def scaled(finger, fingers):
@@ -254,7 +250,7 @@ def main(argv=None):
     try:
         finger = load_finger(args.fit)
         params, candidates = size(finger, args.jobs)
-    except (SizingError, model.ModelError) as error:
+    except (SizingError, model.ModelError, quad_mix.BenchError) as error:
         print(f"FAIL sizing: {error}")
         return 1
 
