@@ -131,21 +131,14 @@ def test_bad_output_raises(tmp_path, name, damage, says):
         extract.read_sweep(path)
 
 
-def fake_ngspice(folder, body):
-    script = folder / "ngspice"
-    script.write_text("#!/bin/sh\n" + body + "\n")
-    script.chmod(0o755)
-    return str(script)
-
-
 @pytest.mark.parametrize("body, says", [
     ("exit 0", "no output file"),
     ("printf '%s' \"$GOOD\" > current.txt; exit 1", "ngspice failed"),
     ("printf '%s' \"$GOOD\" > current.txt; echo 'Error: no such vector channel'", "ngspice failed"),
 ])
-def test_failed_ngspice_raises(tmp_path, monkeypatch, body, says):
+def test_failed_ngspice_raises(tmp_path, monkeypatch, fake_ngspice, body, says):
     monkeypatch.setenv("GOOD", good_text())
-    ngspice = fake_ngspice(tmp_path, body)
+    ngspice = fake_ngspice(body)
     with pytest.raises(ExtractError, match=says):
         extract.run_sweep(tmp_path / "runs", "tt", 27.0, 0.2, 0.0, ngspice=ngspice)
 

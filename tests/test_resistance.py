@@ -77,13 +77,6 @@ def test_swapped_port_order_fails(tmp_path):
         resistance.measure(netlist, ARRAY.name, ARRAY.ports(), "rsp", tmp_path / "run")
 
 
-def fake_ngspice(folder, body):
-    script = folder / "ngspice"
-    script.write_text("#!/bin/sh\n" + body + "\n")
-    script.chmod(0o755)
-    return str(script)
-
-
 @pytest.mark.parametrize("body, says", [
     ("exit 0", "wrote no"),
     ("echo 'drive = 5e-08' > current.txt", "lacks sink"),
@@ -92,10 +85,10 @@ def fake_ngspice(folder, body):
     ("printf 'drive = 5e-08\\nsink = 5e-08\\n' > current.txt; echo 'Error: no such vector'", "ngspice failed"),
     ("printf 'drive = 5e-08\\nsink = 5e-08\\n' > current.txt; exit 1", "ngspice failed"),
 ])
-def test_bad_ngspice_output_fails(tmp_path, body, says):
+def test_bad_ngspice_output_fails(tmp_path, fake_ngspice, body, says):
     netlist = tmp_path / "array.spice"
     netlist.write_text(ARRAY.netlist())
-    ngspice = fake_ngspice(tmp_path, body)
+    ngspice = fake_ngspice(body)
     with pytest.raises(resistance.SimulationError, match=says):
         resistance.measure(netlist, ARRAY.name, ARRAY.ports(), "rgp", tmp_path / "run", ngspice=ngspice)
 
