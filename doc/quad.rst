@@ -57,7 +57,7 @@ The guard ring is a closed ring of p-tap, or of n-tap in an n-well, around a giv
 Reference cells
 ---------------
 
-``signoff/primitives.toml`` judges these cells, built by ``make`` from ``coemix/cells.py``.
+``signoff/primitives.toml`` judges these cells, built by ``make`` from ``coemix/cells.py``. The design-point cells take their sizes from ``build/mixer_params.json``, which ``coemix/sizing.py`` writes (``doc/sizing.rst``).
 
 .. list-table::
    :header-rows: 1
@@ -65,13 +65,17 @@ Reference cells
    * - Cell
      - Parameters
    * - coemix_quad
-     - 12 fingers of 11 µm by 1.1 µm per device in 2 rows, isolated (the study's design point)
+     - the design point: 12 fingers of 11 µm by 1.1 µm per device in 2 rows, isolated
    * - coemix_quad_small
      - 2 fingers of 2 µm by 0.5 µm per device in 1 row, not isolated
    * - coemix_quad_rows4
      - 8 fingers of 3 µm by 0.5 µm per device in 4 rows, isolated
    * - coemix_guard_ring
      - p-tap ring around a 10 µm square, port vss
+   * - coemix_res_rs_rg, coemix_res_rf
+     - the design point's R_S and R_G, and R_F, in res_xhigh_po (``doc/resistors.rst``)
+   * - coemix_core
+     - coemix_quad with coemix_res_rs_rg and the shared R_G strap (``doc/resistors.rst``, ``doc/core_bench.rst``)
 
 The body of the isolated devices
 --------------------------------
