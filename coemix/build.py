@@ -5,7 +5,10 @@ import subprocess
 import sys
 from pathlib import Path
 
-from .cells import REFERENCE
+from .cells import REFERENCE, design
+from .primitives.base import environment
+
+BENCHES = ["quad_tuning"]
 
 
 def magic_rc():
@@ -27,6 +30,16 @@ def write_views(cells, out):
         script = cell.tcl() + f"save {name}\ngds write {gds}\n"
         (out / "tcl" / f"{name}.tcl").write_text(script)
         print(f"wrote {name} netlist and Tcl", flush=True)
+
+
+def write_benches(out):
+    """Render the signoff benches that carry the design point."""
+    params = design()
+    (out / "benches").mkdir(parents=True, exist_ok=True)
+    for name in BENCHES:
+        text = environment.get_template(f"{name}.sp.j2").render(**params)
+        (out / "benches" / f"{name}.sp").write_text(text)
+        print(f"wrote bench {name}", flush=True)
 
 
 def draw(names, out):
@@ -66,6 +79,7 @@ def main(argv=None):
         parser.error(f"unknown cells: {' '.join(unknown)}")
     cells = {n: REFERENCE[n] for n in names}
     write_views(cells, args.out)
+    write_benches(args.out)
     failed = draw(names, args.out)
     return 1 if failed else 0
 

@@ -12,9 +12,9 @@ vbody vbody 0 0
 .control
 set num_threads=1
 
-* target C-node conductance 2 g0 = G / k at the design point
-let rs = 200e3
-let rg = 10e3
+* target C-node conductance 2 g0 = G / k at the design point, with ln k = 1.9 for the 0.4 Vp LO
+let rs = {{ rs_ohms }}
+let rg = {{ rg_ohms }}
 let target = (1/rs + 1/rg) / exp(1.9)
 
 * C-node conductance with the body at each end of the loop's range

@@ -44,7 +44,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `
 | coemix/resistance.py | the reference resistors against a hand calculation |
 | coemix/layout_checks.py | common centroid, end dummies and ring closure on the GDS |
 | coemix/wire_lvs.py | the LVS that stands in for signoff on a cell with no device |
-| benches/ | ngspice decks that signoff runs |
+| build/benches/ | ngspice decks that signoff runs, rendered by `make` from coemix/templates with the design point |
 | tests/ | pytest, with inputs in tests/cases and planted faults in tests/faults |
 | doc/ | user guide pages, reports and the design review table |
 
