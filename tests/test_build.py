@@ -30,3 +30,12 @@ def test_unknown_cell_is_refused(tmp_path, capsys):
         assert stop.code != 0
     else:
         raise AssertionError("an unknown cell was accepted")
+
+
+def test_tuning_bench_carries_the_design_point(tmp_path, monkeypatch):
+    params = dict(rs_ohms=123e3, rg_ohms=4.5e3)
+    monkeypatch.setattr(build, "design", lambda: params)
+    build.write_benches(tmp_path)
+    text = (tmp_path / "benches/quad_tuning.sp").read_text()
+    print(text.splitlines()[0])
+    assert "let rs = 123000.0" in text and "let rg = 4500.0" in text
