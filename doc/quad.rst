@@ -85,7 +85,7 @@ The plan's first risk was that Magic might not extract an nfet_01v8 in the isola
 Tuning range
 ------------
 
-The quad_tuning bench holds the gates at VDD/2, the C nodes at 30 mV and the virtual grounds at 0.2 V, and measures the C-node conductance 2·g0 with vbody at 0 V and at 0.45 V, the ends of the tuning loop's range. It divides each by the target G/k, with G = 1/R_S + 1/R_G from the design point (200 kΩ and 10 kΩ) and ln k = 1.9. `make` renders the bench into ``build/benches/quad_tuning.sp``. The rows tuning_low (at most 1) and tuning_high (at least 1) require the target to lie inside the range at every corner, so the loop never needs to leave it. The two extra corners ff_hot_high and fs_hot_high run at 85 °C and 0.63 V, where the LO common mode is highest.
+The quad_tuning bench holds the gates at VDD/2, the C nodes at 30 mV and the virtual grounds at 0.2 V, and measures the C-node conductance 2·g0 with vbody at 0 V and at 0.45 V, the ends of the tuning loop's range. It divides each by the target G/k, with G = 1/R_S + 1/R_G from the design point (200 kΩ and 10 kΩ) and ln k = 1.9. ``make`` renders the bench into ``build/benches/quad_tuning.sp``. The rows tuning_low (at most 1) and tuning_high (at least 1) require the target to lie inside the range at every corner, so a loop that holds this target stays inside its range there. The two extra corners ff_hot_high and fs_hot_high run at 85 °C and 0.63 V, where the LO common mode is highest.
 
 The figures below are from ``signoff sim signoff/primitives.toml quad_tuning`` on the extracted coemix_quad.
 
