@@ -80,8 +80,7 @@ class MixerCore(Primitive):
             out.label(net, "m3", left, y - 0.25, left + 0.5, y + 0.25)
 
         # C nodes: the b ends of R_S and R_G up to the quad's spines on metal4
-        width = len(self.quad.row_devices()) * self.quad.pitch + 0.29
-        _, spines = self.quad.spine_centres(width)
+        _, spines = self.quad.spine_centres(self.quad.row_width())
         for net, (rs, rg), x, level in (("cp", ("rsp", "rgp"), right - 1.6, 0.0),
                                         ("cn", ("rsn", "rgn"), right - 0.6, 1.5)):
             low = r.track_y(rs, self.b_side(rs)) + dy

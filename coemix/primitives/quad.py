@@ -112,6 +112,10 @@ class Quad(Primitive):
         nets.append(ROW_END_NET)
         return nets
 
+    def row_width(self):
+        """Length of a row's diffusion, dummies included."""
+        return len(self.row_devices()) * self.pitch + DIFFUSION
+
     def top_gate(self, row):
         return "lop" if row % 2 == 0 else "lon"
 
@@ -154,8 +158,7 @@ class Quad(Primitive):
         w, l, s, p = self.w, self.l, DIFFUSION, self.pitch
         devices = self.row_devices()
         nets = self.row_nets()
-        count = len(devices)
-        width = count * p + s
+        width = self.row_width()
         top = self.top_gate(row)
         half = CONTACT / 2
         out.rect("ndiff", 0, 0, width, w)
@@ -225,7 +228,7 @@ class Quad(Primitive):
     def layout(self):
         self.check()
         out = Layout()
-        width = len(self.row_devices()) * self.pitch + DIFFUSION
+        width = self.row_width()
         left, right = self.spine_centres(width)
         box = self.core_box(width)
         ring_li = (box[0] - TAP_WIDTH / 2, box[2] + TAP_WIDTH / 2)
