@@ -10,14 +10,14 @@ PARAMS = build/mixer_params.json
 all: layouts surface
 
 # Fit equation (1) to the kit device; a missed fit check passes only while signoff/pending lists it
-$(FIT): coemix/extract.py coemix/model.py coemix/spice.py
+$(FIT): coemix/model/extract.py coemix/model/equations.py coemix/benches/spice.py
 	rm -f $@
-	$(PYTHON) -m coemix.extract --corner tt --temp 27 || { test -s $@ && \
+	$(PYTHON) -m coemix.model.extract --corner tt --temp 27 || { test -s $@ && \
 		grep -q '^coemix:model:fit ' signoff/pending && echo "fit check missed, listed as coemix:model:fit"; }
 
 # Choose the design point
-$(PARAMS): $(FIT) coemix/sizing.py coemix/model.py coemix/model_check.py coemix/quad_mix.py coemix/spice.py
-	$(PYTHON) -m coemix.sizing
+$(PARAMS): $(FIT) coemix/model/sizing.py coemix/model/equations.py coemix/checks/model_check.py coemix/benches/quad_mix.py coemix/benches/spice.py
+	$(PYTHON) -m coemix.model.sizing
 
 params: $(PARAMS)
 
@@ -27,7 +27,7 @@ layouts: $(PARAMS)
 
 # Plot the normalised peak output current over r and alpha
 surface:
-	$(PYTHON) -m coemix.surface
+	$(PYTHON) -m coemix.model.surface
 
 # Recompute the paper's worked example
 worked-example:
@@ -35,20 +35,20 @@ worked-example:
 
 # Hold the model's M1 against ngspice on the quad
 model-table: $(FIT)
-	$(PYTHON) -m coemix.model_check --fingers 12
+	$(PYTHON) -m coemix.checks.model_check --fingers 12
 
 # Check centroids, end dummies and ring closure on the GDS
 layout-check:
-	$(PYTHON) -m coemix.layout_checks $(CELLS_GDS)
+	$(PYTHON) -m coemix.checks.layout_checks $(CELLS_GDS)
 
 # Stand in for signoff's LVS on the bare guard ring
 wire-lvs:
-	$(PYTHON) -m coemix.wire_lvs coemix_guard_ring
+	$(PYTHON) -m coemix.checks.wire_lvs coemix_guard_ring
 
 # Hold the reference resistors against a hand calculation
 res-check:
 	signoff extract signoff/primitives.toml coemix_res_rs_rg coemix_res_rf
-	$(PYTHON) -m coemix.resistance
+	$(PYTHON) -m coemix.checks.resistance
 
 test:
 	$(PYTHON) -m pytest -q

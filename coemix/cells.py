@@ -18,10 +18,10 @@ class DesignError(RuntimeError):
 
 
 def design(path=PARAMS):
-    """The design point that coemix.sizing wrote."""
+    """The design point that coemix.model.sizing wrote."""
     path = Path(path)
     if not path.is_file():
-        raise DesignError(f"no design point at {path}; run make params (python3 -m coemix.sizing)")
+        raise DesignError(f"no design point at {path}; run make params (python3 -m coemix.model.sizing)")
     try:
         params = json.loads(path.read_text())
         for key in ("finger_w_um", "finger_l_um", "fingers", "rows", "rs_units", "rg_units", "rf_units"):

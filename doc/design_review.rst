@@ -69,4 +69,4 @@ Second review of the plan
      - At 0.63 V the LO common mode is 15 mV higher, so a fast, hot die needs a lower vbody than at 0.6 V, possibly below 0 V, which a loop fed from vdd and vss cannot make. No planned crossing used the upper supply. The quad bench confirmed the shift: the best vbody falls by 50 mV at ff, fs and sf at 85 °C, and at sf it reaches −0.05 V. With vbody stuck at 0 V, sf still gives 31.4 dB, so the row holds there with ideal virtual grounds and nominal resistors, but with little margin.
      - medium
      - Still open. The tuning loop is not built. Its description (``doc/tuning_loop.rst``) now requires it to stay off its lower rail at ff, fs and sf at 85 °C and 0.63 V, and the corners ff_hot_high and fs_hot_high run the quad's tuning-range rows in ``signoff/primitives.toml``.
-     - ``doc/upper_supply_case.rst`` (``python3 -m coemix.quad_mix``), the quad_tuning rows, and the crossings ``coemix:crossing:ff_hot_0v63``, ``fs_hot_0v63`` and ``sf_hot_0v63`` in ``signoff/pending``.
+     - ``doc/upper_supply_case.rst`` (``python3 -m coemix.benches.quad_mix``), the quad_tuning rows, and the crossings ``coemix:crossing:ff_hot_0v63``, ``fs_hot_0v63`` and ``sf_hot_0v63`` in ``signoff/pending``.

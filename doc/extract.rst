@@ -3,7 +3,7 @@ Device extraction
 
 The mixer model uses equation (1) of the paper A Very Low Voltage Mixer for Baseband Wireless Sensor Applications (section 3), referred to the body, with β, V_T0, γ and φ0 as its device parameters. The paper prints the exponents with a minus sign, which would make the current fall as the gate rises, so the model uses them without it.
 
-``coemix/extract.py`` fits those four parameters to ngspice runs of one quad finger, a sky130_fd_pr__nfet_01v8 with w = 11 µm, l = 1.1 µm, as = ad = 3.19 µm² and ps = pd = 22.58 µm. The gate is swept from 0 V to 0.6 V in 10 mV steps with the source at 0.03 V. The drain is at 0.2 V, the quad's operating point, or at 0.04 V for triode, and the body is at −0.1, 0, 0.15, 0.3 or 0.45 V. Each of the ten runs has its own folder under ``build/extract/CORNER_TEMP/``, with its deck, its log and the ``wrdata`` output.
+``coemix/model/extract.py`` fits those four parameters to ngspice runs of one quad finger, a sky130_fd_pr__nfet_01v8 with w = 11 µm, l = 1.1 µm, as = ad = 3.19 µm² and ps = pd = 22.58 µm. The gate is swept from 0 V to 0.6 V in 10 mV steps with the source at 0.03 V. The drain is at 0.2 V, the quad's operating point, or at 0.04 V for triode, and the body is at −0.1, 0, 0.15, 0.3 or 0.45 V. Each of the ten runs has its own folder under ``build/extract/CORNER_TEMP/``, with its deck, its log and the ``wrdata`` output.
 
 The fit uses the BSIM4 channel current (the ``id`` of the kit's inner device), not the current at the drain pin. Equation (1) has no junctions, and at a forward-biased body the drain junction carries a current of its own. At a drain of 0.04 V and a body of 0.45 V that current is up to 19 times the channel current, so the drain pin current is negative at the low gate voltages. Both currents are written to each run's ``current.txt``.
 
@@ -16,7 +16,7 @@ You run the sweeps, the fit and the check from the repository root. It takes abo
 
 .. code-block:: sh
 
-   python3 -m coemix.extract --corner tt --temp 27
+   python3 -m coemix.model.extract --corner tt --temp 27
 
 The command prints the parameters, a table of errors for each run and one ``OUTSIDE`` line for every point beyond the tolerance. It writes the fit, the sweep conditions and the errors to ``build/extract/nfet_01v8_tt_27.json``. It exits non-zero when a point is outside the tolerance, and when ngspice fails, when an output file is missing, empty, cut short or unreadable, or when the kit has no such corner.
 

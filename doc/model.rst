@@ -1,7 +1,7 @@
 The mixer model
 ===============
 
-``coemix/model.py`` implements equations (1) to (3) of the paper A Very Low Voltage Mixer for Baseband Wireless Sensor Applications (section 3) in all regions. Every terminal voltage is referred to the body, so a body voltage enters through V_GB, V_SB and V_DB, and the slope factor m follows V_GB. The node voltage of each C node is solved from its KCL with a bracketing root finder, and the output currents into V+ and V− are reduced over one LO period with the quad bench's own code, which gives M1 and rejection_db in the bench's terms.
+``coemix/model/equations.py`` implements equations (1) to (3) of the paper A Very Low Voltage Mixer for Baseband Wireless Sensor Applications (section 3) in all regions. Every terminal voltage is referred to the body, so a body voltage enters through V_GB, V_SB and V_DB, and the slope factor m follows V_GB. The node voltage of each C node is solved from its KCL with a bracketing root finder, and the output currents into V+ and V− are reduced over one LO period with the quad bench's own code, which gives M1 and rejection_db in the bench's terms.
 
 Two transcription errors of the paper are corrected, not copied.
 
@@ -42,7 +42,7 @@ The peak current misses the paper's 0.08 by 37 %, outside the test's 25 % tolera
 Surface
 -------
 
-``make surface`` (``python3 -m coemix.surface``) computes the normalised peak output current over r = R_S·β·φt from 2 to 32 and α = R_G/R_S from 0.1 to 2 under the conditions of section 4, and writes ``build/model/surface.csv`` and ``build/model/surface.png``. The trend is the paper's. At every r the current rises as α falls from 2 and peaks near α = 0.2, then drops slightly by α = 0.1. It falls as r rises.
+``make surface`` (``python3 -m coemix.model.surface``) computes the normalised peak output current over r = R_S·β·φt from 2 to 32 and α = R_G/R_S from 0.1 to 2 under the conditions of section 4, and writes ``build/model/surface.csv`` and ``build/model/surface.png``. The trend is the paper's. At every r the current rises as α falls from 2 and peaks near α = 0.2, then drops slightly by α = 0.1. It falls as r rises.
 
 .. list-table::
    :header-rows: 1

@@ -1,7 +1,7 @@
 Model against ngspice
 =====================
 
-The mixer model (``coemix/model.py``) is held against ngspice on the quad bench (``coemix/quad_mix.py``). The bench drives the project's ``coemix_quad`` netlist through ideal R_S and R_G, holds both virtual grounds at 0.2 V with ideal sources, and runs at tt, 27 °C and vdd = 0.6 V. The rf and lo pairs sit at 0.3 V with the bench's amplitudes (rf ± 0.1 V at 2 MHz, lo ± 0.2 V at 50 kHz). The model mixes the same tones through ``model.mix`` and reduces i(vp) − i(vn) with the bench's own code, so both sides give M1 at the point's own R_S and the same rejection.
+The mixer model (``coemix/model/equations.py``) is held against ngspice on the quad bench (``coemix/benches/quad_mix.py``). The bench drives the project's ``coemix_quad`` netlist through ideal R_S and R_G, holds both virtual grounds at 0.2 V with ideal sources, and runs at tt, 27 °C and vdd = 0.6 V. The rf and lo pairs sit at 0.3 V with the bench's amplitudes (rf ± 0.1 V at 2 MHz, lo ± 0.2 V at 50 kHz). The model mixes the same tones through ``model.mix`` and reduces i(vp) − i(vn) with the bench's own code, so both sides give M1 at the point's own R_S and the same rejection.
 
 The model uses the fit of one 11 µm / 1.1 µm finger from ``doc/extract.rst``. A quad device is 12 such fingers in parallel, so its β is 12 × 0.2776 mA/V² = 3.331 mA/V², and 1/(β·φt) = 11.61 kΩ at 27 °C. The points are r = R_S·β·φt of 2, 4, 8, 16 and 32 by α = R_G/R_S of 0.5, 1 and 2 with the body at ground, and the design point, R_S = 200 kΩ and α = 0.05 with the body at 0.30 V. The design point falls at r = 17.2, inside the paper's range, because the fitted β is about a tenth of the kit's physical value.
 
@@ -14,7 +14,7 @@ You run the check from the repository root. It takes about a minute.
 
 .. code-block:: sh
 
-   python3 -m coemix.model_check --fingers 12
+   python3 -m coemix.checks.model_check --fingers 12
 
 The command runs the extraction first if ``build/extract/nfet_01v8_tt_27.json`` is missing. It prints the table and the worst point, writes ``build/model/model_vs_ngspice.csv``, and keeps each ngspice run in its own folder under ``build/model/runs/``. Two runs go at a time, each with ``set num_threads=1``. The command exits non-zero when any point misses, when the fit file is missing or unreadable, or when a run fails. A point that misses stays in the table with both figures.
 

@@ -57,7 +57,7 @@ The guard ring is a closed ring of p-tap, or of n-tap in an n-well, around a giv
 Reference cells
 ---------------
 
-``signoff/primitives.toml`` judges these cells, built by ``make`` from ``coemix/cells.py``. The design-point cells take their sizes from ``build/mixer_params.json``, which ``coemix/sizing.py`` writes (``doc/sizing.rst``).
+``signoff/primitives.toml`` judges these cells, built by ``make`` from ``coemix/cells.py``. The design-point cells take their sizes from ``build/mixer_params.json``, which ``coemix/model/sizing.py`` writes (``doc/sizing.rst``).
 
 .. list-table::
    :header-rows: 1

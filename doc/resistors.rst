@@ -45,13 +45,13 @@ You build the two arrays, extract them and run the check with these commands.
 
    python3 -m coemix.build coemix_res_rs_rg coemix_res_rf
    signoff extract signoff/primitives.toml coemix_res_rs_rg coemix_res_rf
-   python3 -m coemix.resistance
+   python3 -m coemix.checks.resistance
 
 The check gives three figures for each resistor. The hand figure is worked out from the kit's model text. The schematic and extracted figures come from ngspice runs of ``build/spice/CELL.spice`` and ``build/extracted/CELL.spice`` at tt and 27 °C, with 10 mV across the resistor's two ports and every other port at 0 V. The figure is R = V/I, with I taken at the resistor's b port. Each run has its own folder under ``build/resistance/VIEW/CELL/RESISTOR``, where you find the deck, the ngspice log and the printed currents.
 
 A resistor passes when each figure is within 2 % of its design value and no two figures differ by more than 2 %. The command prints a ``FAIL`` line with the three figures for every resistor that does not, and exits non-zero. A missing netlist, an ngspice error, a missing or unreadable ngspice output, a port list that differs from the schematic's or a current that leaves the array by another port also fail the resistor. The last of these catches two resistors of equal value whose port labels are swapped. A swap between resistors of different value, such as R_S on the ports of R_G, misses the design value by far more than 2 %.
 
-``python3 -m coemix.resistance`` gave this table (values in kΩ).
+``python3 -m coemix.checks.resistance`` gave this table (values in kΩ).
 
 .. list-table::
    :header-rows: 1
@@ -104,7 +104,7 @@ All six resistors pass. The extracted figures equal the schematic ones because M
 The hand calculation
 --------------------
 
-The hand figure is R = n × (2 · rhead + rbody), with the temperature coefficients of the two model parts applied. ``coemix/resistance.py`` reads every number from the kit under ``$PDK_ROOT/sky130A/libs.tech/combined``. It takes the corner's parameters from the tt section of ``sky130.lib.spice`` and its parameter files, and the formulas from the sky130_fd_pr__res_xhigh_po subcircuit in ``continuous/models_resistors.spice``. It fails with a message that names the file or parameter when one is missing or cannot be parsed, and for a corner that the kit does not have.
+The hand figure is R = n × (2 · rhead + rbody), with the temperature coefficients of the two model parts applied. ``coemix/checks/resistance.py`` reads every number from the kit under ``$PDK_ROOT/sky130A/libs.tech/combined``. It takes the corner's parameters from the tt section of ``sky130.lib.spice`` and its parameter files, and the formulas from the sky130_fd_pr__res_xhigh_po subcircuit in ``continuous/models_resistors.spice``. It fails with a message that names the file or parameter when one is missing or cannot be parsed, and for a corner that the kit does not have.
 
 .. list-table::
    :header-rows: 1
@@ -142,4 +142,4 @@ The model's voltage coefficients on the body are left out. With 10 mV or less ac
 Hand and simulated figures differ
 ---------------------------------
 
-The simulated unit is 9996.91 Ω, 0.49 % above the hand figure. ngspice applies the head's temperature coefficients but not the body's, because the body resistance is an expression of node voltages (see skywater-pdk issue 169). The simulated body therefore stays at its 25 °C value, and the unit comes to 2 × 68.028 + 9860.86 = 9996.91 Ω, which is what ngspice gives. At 27 °C the gap is well inside 2 %. It grows with temperature, so you should not trust ngspice's value of these resistors away from 25 °C. ``python3 -m coemix.resistance --temp 100`` gives 8.306 kΩ by hand and 9.983 kΩ simulated for rgp, a single unit, and fails every resistor.
+The simulated unit is 9996.91 Ω, 0.49 % above the hand figure. ngspice applies the head's temperature coefficients but not the body's, because the body resistance is an expression of node voltages (see skywater-pdk issue 169). The simulated body therefore stays at its 25 °C value, and the unit comes to 2 × 68.028 + 9860.86 = 9996.91 Ω, which is what ngspice gives. At 27 °C the gap is well inside 2 %. It grows with temperature, so you should not trust ngspice's value of these resistors away from 25 °C. ``python3 -m coemix.checks.resistance --temp 100`` gives 8.306 kΩ by hand and 9.983 kΩ simulated for rgp, a single unit, and fails every resistor.

@@ -1,7 +1,7 @@
 Sizing
 ======
 
-``coemix/sizing.py`` chooses the mixer's design point for the 0.6 V supply and writes it to ``build/mixer_params.json``. The reference cells in ``coemix/cells.py`` (the design-point quad, the R_S and R_G array, the R_F array and the core) read their sizes from that file, so the design point is never typed into a template. You make it with ``make params``, which first runs the device fit (``doc/extract.rst``).
+``coemix/model/sizing.py`` chooses the mixer's design point for the 0.6 V supply and writes it to ``build/mixer_params.json``. The reference cells in ``coemix/cells.py`` (the design-point quad, the R_S and R_G array, the R_F array and the core) read their sizes from that file, so the design point is never typed into a template. You make it with ``make params``, which first runs the device fit (``doc/extract.rst``).
 
 Inputs
 ------
@@ -36,12 +36,12 @@ The sizing holds these choices fixed and gives its reasons in the code.
 Procedure
 ---------
 
-The candidates are 4 to 24 fingers per device by R_G of 1 to 4 units (α = 0.05 to 0.2). For each, the model (``coemix/model.py``, with the fitted finger scaled by the finger count) finds the body voltage of the deepest rejection null. The model places that null about 80 mV too low, because the fit reads the current 36 to 44 % high at a forward-biased body (``doc/model_vs_ngspice.rst``), and its nulls are all deeper than 80 dB. So ngspice places the null of one calibration quad, 12 fingers with R_G of one unit, and the model's nulls are all moved by the same offset. The shortlist holds the candidates whose moved null lies nearest the 0.30 V target, within 5 mV. ngspice then finds each shortlisted candidate's own null, and the deepest one is chosen. R_F is the number of units that gives 0.9 V/V with ngspice's M1. The tuning loop's target is the current of one finger biased like the quad at the LO zero crossing, taken from the model at its own null, since the null fixes the quad conductance whatever body voltage ngspice needs for it.
+The candidates are 4 to 24 fingers per device by R_G of 1 to 4 units (α = 0.05 to 0.2). For each, the model (``coemix/model/equations.py``, with the fitted finger scaled by the finger count) finds the body voltage of the deepest rejection null. The model places that null about 80 mV too low, because the fit reads the current 36 to 44 % high at a forward-biased body (``doc/model_vs_ngspice.rst``), and its nulls are all deeper than 80 dB. So ngspice places the null of one calibration quad, 12 fingers with R_G of one unit, and the model's nulls are all moved by the same offset. The shortlist holds the candidates whose moved null lies nearest the 0.30 V target, within 5 mV. ngspice then finds each shortlisted candidate's own null, and the deepest one is chosen. R_F is the number of units that gives 0.9 V/V with ngspice's M1. The tuning loop's target is the current of one finger biased like the quad at the LO zero crossing, taken from the model at its own null, since the null fixes the quad conductance whatever body voltage ngspice needs for it.
 
 Result
 ------
 
-``make params`` (``python3 -m coemix.sizing``) gave this design point at tt and 27 °C.
+``make params`` (``python3 -m coemix.model.sizing``) gave this design point at tt and 27 °C.
 
 .. list-table::
    :header-rows: 1

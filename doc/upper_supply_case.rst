@@ -3,7 +3,7 @@ The upper-supply case
 
 The tuning loop drives the quad's p-well (vbody) from vdd and vss, so it can hold vbody anywhere between 0 V and its clamp near 0.45 V but never below 0 V. A plan review raised this case: on a fast, hot die at the upper supply of 0.63 V the LO common mode sits 15 mV above nominal, so the tuned vbody must fall by 35 to 50 mV. A die that needs about 0 V at 0.6 V would then need a negative vbody, the loop would rail, and the rejection would be lost.
 
-The run below checks the case with the quad mixing bench (``coemix/quad_mix.py``). The bench drives the quad's own netlist, with drawn junctions on every finger, through ideal resistors (R_S = 200 kΩ, α = 0.05), and it holds both virtual grounds at 0.2 V with ideal sources. The rf and lo pairs are biased at vdd/2 at each supply. vbody was swept from −0.15 V to 0.45 V in 25 mV steps at 85 °C.
+The run below checks the case with the quad mixing bench (``coemix/benches/quad_mix.py``). The bench drives the quad's own netlist, with drawn junctions on every finger, through ideal resistors (R_S = 200 kΩ, α = 0.05), and it holds both virtual grounds at 0.2 V with ideal sources. The rf and lo pairs are biased at vdd/2 at each supply. vbody was swept from −0.15 V to 0.45 V in 25 mV steps at 85 °C.
 
 .. list-table::
    :header-rows: 1
@@ -48,7 +48,7 @@ You can repeat the run from the repository root. It takes about 5 minutes with f
 
 .. code-block:: sh
 
-   python3 -m coemix.quad_mix --corner ff fs sf --temp 85 --vdd 0.6 0.63 --alpha 0.05 \
+   python3 -m coemix.benches.quad_mix --corner ff fs sf --temp 85 --vdd 0.6 0.63 --alpha 0.05 \
        --vb-range -0.15 0.45 0.025 --jobs 4
 
 Findings

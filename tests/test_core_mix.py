@@ -4,9 +4,9 @@ import re
 
 import pytest
 
-from coemix import core_mix
+from coemix.benches import core_mix
 from coemix.cells import REFERENCE
-from coemix.quad_mix import BenchError, kit_library
+from coemix.benches.quad_mix import BenchError, kit_library
 
 # Schematic figures at tt, 27 C, vdd 0.6, vv 0.2, vb 0.30 (doc/core_bench.rst)
 CORE_M1 = 0.597

@@ -2,9 +2,9 @@
 import numpy as np
 import pytest
 
-from coemix import extract
-from coemix.extract import ExtractError, Parameters
-from coemix.model import Device, ModelError
+from coemix.model import extract
+from coemix.model.extract import ExtractError, Parameters
+from coemix.model.equations import Device, ModelError
 
 TRUTHS = [
     Parameters(beta=2.5e-3, vt0=0.45, gamma=0.55, phi0=0.85, temp_c=27.0),

@@ -12,7 +12,7 @@ import pytest
 
 from coemix import layout_checks as checks
 from coemix.cells import REFERENCE
-from coemix.layout_checks import Finger, ResistorUnit
+from coemix.checks.layout_checks import Finger, ResistorUnit
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILT = ["coemix_quad", "coemix_quad_small", "coemix_guard_ring", "coemix_res_rs_rg", "coemix_res_rf"]
@@ -35,7 +35,7 @@ draw_cases = load_draw_cases()
 
 
 def run_cli(*files):
-    result = subprocess.run([sys.executable, "-m", "coemix.layout_checks", *map(str, files)],
+    result = subprocess.run([sys.executable, "-m", "coemix.checks.layout_checks", *map(str, files)],
                             cwd=ROOT, capture_output=True, text=True, timeout=300)
     print(result.stdout + result.stderr)
     return result

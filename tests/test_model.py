@@ -4,8 +4,8 @@ import math
 import numpy as np
 import pytest
 
-from coemix import model
-from coemix.model import PAPER_DEVICE, Bias, Device, ModelError
+from coemix.model import equations as model
+from coemix.model.equations import PAPER_DEVICE, Bias, Device, ModelError
 
 # Worked example of section 4 of A Very Low Voltage Mixer for Baseband Wireless Sensor Applications.
 # The paper gives beta = 25 mA/V^2, VT0 "approximately" 0.4 V, 1/(beta phit) = 1.55 kOhm and

@@ -7,8 +7,9 @@ import math
 import numpy as np
 import pytest
 
-from coemix import model_check, quad_mix
-from coemix.model_check import CheckError, Point, Result
+from coemix.checks import model_check
+from coemix.benches import quad_mix
+from coemix.checks.model_check import CheckError, Point, Result
 
 
 def result(ratio, r=2.0, alpha=1.0):

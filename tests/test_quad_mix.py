@@ -5,8 +5,8 @@ import os
 import numpy as np
 import pytest
 
-from coemix import quad_mix
-from coemix.quad_mix import F_LO, F_RF, STEP, STOP, BenchError
+from coemix.benches import quad_mix
+from coemix.benches.quad_mix import F_LO, F_RF, STEP, STOP, BenchError
 
 # Study figures at tt, 27 C, vdd 0.6, alpha 0.05, vv 0.2, vb 0.30 (shared/study/sweep_tuned_body.csv)
 STUDY_M1 = 0.597

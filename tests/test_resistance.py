@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from coemix import resistance
+from coemix.checks import resistance
 from coemix.cells import REFERENCE
 
 ARRAY = REFERENCE["coemix_res_rs_rg"]

@@ -3,7 +3,8 @@ import json
 
 import pytest
 
-from coemix import cells, sizing
+from coemix import cells
+from coemix.model import sizing
 
 
 def candidate(fingers, units, placed, m1=0.5):
@@ -65,5 +66,5 @@ def test_cells_follow_the_design_point():
 def test_written_design_point_comes_from_sizing():
     params = cells.design()
     print(json.dumps({k: params[k] for k in ("fingers", "rg_units", "rf_units", "null_body_v")}))
-    assert params["generator"] == "python3 -m coemix.sizing"
+    assert params["generator"] == "python3 -m coemix.model.sizing"
     assert abs(params["null_body_v"] - sizing.TARGET_NULL) <= 0.05

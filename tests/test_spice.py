@@ -2,8 +2,8 @@
 import numpy as np
 import pytest
 
-from coemix import spice
-from coemix.spice import SpiceError
+from coemix.benches import spice
+from coemix.benches.spice import SpiceError
 
 HEADER = ["v-sweep", "v(out)"]
 

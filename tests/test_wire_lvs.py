@@ -4,7 +4,7 @@ import sys
 
 import pytest
 
-from coemix import wire_lvs
+from coemix.checks import wire_lvs
 
 RING = ".subckt ring vss\n.ends\n"
 
@@ -35,7 +35,7 @@ def test_garbled_netlist_fails(text):
 
 
 def run(*args):
-    return subprocess.run([sys.executable, "-m", "coemix.wire_lvs", *args], capture_output=True, text=True)
+    return subprocess.run([sys.executable, "-m", "coemix.checks.wire_lvs", *args], capture_output=True, text=True)
 
 
 def test_missing_layout_fails(tmp_path):

@@ -10,10 +10,10 @@ from dataclasses import dataclass
 from itertools import combinations
 from pathlib import Path
 
-from . import spice
-from .cells import REFERENCE
-from .primitives import ResistorArray
-from .primitives.resistor_array import EXTRACTED_EXTRA
+from ..benches import spice
+from ..cells import REFERENCE
+from ..primitives import ResistorArray
+from ..primitives.resistor_array import EXTRACTED_EXTRA
 
 DEVICE = "sky130_fd_pr__res_xhigh_po"
 LIBRARY = "sky130.lib.spice"

@@ -7,8 +7,8 @@ import sys
 import tempfile
 from pathlib import Path
 
-from .cells import REFERENCE
-from .primitives.base import environment
+from ..cells import REFERENCE
+from ..primitives.base import environment
 from .quad_mix import (F_LO, F_RF, LO, RF, STEP, STOP, TIMEOUT, BenchError, check_kit, execute, read_output,
                        reduce, run, sweep)
 

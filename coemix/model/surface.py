@@ -11,7 +11,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 import pandas as pd
 
-from . import model
+from . import equations as model
 
 RATIOS = np.arange(2, 33, 1.0)
 ALPHAS = np.round(np.arange(0.1, 2.0001, 0.05), 2)

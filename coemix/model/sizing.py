@@ -13,8 +13,10 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import minimize_scalar
 
-from . import model, model_check, quad_mix
-from .primitives import Quad
+from ..benches import quad_mix
+from ..checks import model_check
+from ..primitives import Quad
+from . import equations as model
 
 FIT = Path("build/extract/nfet_01v8_tt_27.json")
 PARAMS = Path("build/mixer_params.json")
@@ -75,7 +77,7 @@ def load_finger(path=FIT):
     try:
         finger, _, _ = model_check.load_fit(path)
     except model_check.CheckError as error:
-        raise SizingError(f"{error}; run python3 -m coemix.extract first") from None
+        raise SizingError(f"{error}; run python3 -m coemix.model.extract first") from None
     return finger
 
 
@@ -207,7 +209,7 @@ def size(finger, jobs):
     rf_units = math.ceil(GAIN_TARGET * RS_UNITS / m1)
     current, node = replica_current(finger, chosen)
     params = {
-        "generator": "python3 -m coemix.sizing",
+        "generator": "python3 -m coemix.model.sizing",
         "fit": str(FIT),
         "unit_ohms": UNIT_OHMS,
         "rs_units": RS_UNITS,

@@ -11,8 +11,8 @@ from pathlib import Path
 import numpy as np
 
 from . import spice
-from .cells import REFERENCE
-from .primitives.base import environment
+from ..cells import REFERENCE
+from ..primitives.base import environment
 from .spice import kit_corners
 
 CELL = "coemix_quad"

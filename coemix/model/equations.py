@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import elementwise
 
-from . import quad_mix
+from ..benches import quad_mix
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19

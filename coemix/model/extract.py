@@ -10,8 +10,8 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from . import spice
-from .model import Device, ModelError
+from ..benches import spice
+from .equations import Device, ModelError
 
 DEVICE = "sky130_fd_pr__nfet_01v8"
 WIDTH, LENGTH = 11.0, 1.1
@@ -54,7 +54,7 @@ def device(parameters):
 
 
 def drain_current(parameters, gate, drain, source, body):
-    """Equation (1) from coemix.model, raising ModelError at or below flat band."""
+    """Equation (1) from coemix.model.equations, raising ModelError at or below flat band."""
     return device(parameters).current(gate, drain, source, body)
 
 

@@ -6,8 +6,8 @@ import sys
 import tempfile
 from pathlib import Path
 
-from .build import magic_rc
-from .cells import REFERENCE
+from ..build import magic_rc
+from ..cells import REFERENCE
 
 SCRIPT = """gds read {gds}
 if {{[cellname list exists {cell}] eq 0}} {{ puts "NO CELL {cell}"; quit -noprompt }}

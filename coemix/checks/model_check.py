@@ -10,9 +10,11 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import extract, model, quad_mix
-from .cells import REFERENCE
-from .primitives import Quad
+from ..benches import quad_mix
+from ..cells import REFERENCE
+from ..model import equations as model
+from ..model import extract
+from ..primitives import Quad
 
 FIT = Path("build/extract/nfet_01v8_tt_27.json")
 OUT = Path("build/model")

@@ -36,14 +36,14 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `
 | coemix/templates/ | Jinja2 SPICE templates and bench decks |
 | coemix/cells.py | the reference cells that `signoff/primitives.toml` judges, sized from `build/mixer_params.json` |
 | coemix/build.py | writes netlists and Tcl and runs Magic |
-| coemix/model.py, surface.py | equations (1) to (3) of the paper and the normalised surface |
-| coemix/extract.py | the fit of the model to nfet_01v8 |
-| coemix/sizing.py | the design point, written to `build/mixer_params.json` |
-| coemix/quad_mix.py, core_mix.py | mixing benches of the quad and the core with ideal virtual grounds |
-| coemix/model_check.py | the model against ngspice on the quad |
-| coemix/resistance.py | the reference resistors against a hand calculation |
-| coemix/layout_checks.py | common centroid, end dummies and ring closure on the GDS |
-| coemix/wire_lvs.py | the LVS that stands in for signoff on a cell with no device |
+| coemix/model/equations.py, surface.py | equations (1) to (3) of the paper and the normalised surface |
+| coemix/model/extract.py | the fit of the model to nfet_01v8 |
+| coemix/model/sizing.py | the design point, written to `build/mixer_params.json` |
+| coemix/benches/quad_mix.py, core_mix.py | mixing benches of the quad and the core with ideal virtual grounds |
+| coemix/checks/model_check.py | the model against ngspice on the quad |
+| coemix/checks/resistance.py | the reference resistors against a hand calculation |
+| coemix/checks/layout_checks.py | common centroid, end dummies and ring closure on the GDS |
+| coemix/checks/wire_lvs.py | the LVS that stands in for signoff on a cell with no device |
 | build/benches/ | ngspice decks that signoff runs, rendered by `make` from coemix/templates with the design point |
 | tests/ | pytest, with inputs in tests/cases and planted faults in tests/faults |
 | doc/ | user guide pages, reports and the design review table |
