@@ -10,7 +10,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from coemix import layout_checks as checks
+from coemix.checks import layout_checks as checks
 from coemix.cells import REFERENCE
 from coemix.checks.layout_checks import Finger, ResistorUnit
 
