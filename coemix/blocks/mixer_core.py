@@ -9,6 +9,10 @@ from ..primitives.resistor_array import ResistorArray
 GAP = 2.0
 M4 = 0.6
 
+# cp leaves the array 1.8 um inside its ring box, as layout() draws it
+DROP_INSET = 1.8
+TOLERANCE = 1e-9
+
 
 def via3(out, x, y):
     out.rect("via3", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
@@ -36,13 +40,36 @@ class MixerCore(Primitive):
         return ["rf_p", "rf_n", "vp", "vn", "lo_p", "lo_n", "vbody", "vdd", "vss"]
 
     def check(self):
+        super().check()
+        if not isinstance(self.quad, Quad):
+            raise ValueError(f"MixerCore quad must be a Quad, not {self.quad!r}")
+        if not isinstance(self.resistors, ResistorArray):
+            raise ValueError(f"MixerCore resistors must be a ResistorArray, not {self.resistors!r}")
+        self.quad.check()
+        self.resistors.check()
         if not self.quad.isolated:
-            raise ValueError("the mixer core needs the isolated quad")
+            raise ValueError("MixerCore needs the isolated quad")
         if list(self.resistors.units) != ["rsp", "rsn", "rgp", "rgn"]:
-            raise ValueError("the resistor array must hold rsp, rsn, rgp and rgn in that order")
+            raise ValueError(f"MixerCore resistors must hold rsp, rsn, rgp and rgn in that order, "
+                             f"not {list(self.resistors.units)}")
         if self.resistors.units["rsp"] != self.resistors.units["rsn"] or \
                 self.resistors.units["rgp"] != self.resistors.units["rgn"]:
-            raise ValueError("the two sides of the network must have equal units")
+            raise ValueError(f"MixerCore resistors need equal units on both sides, not {dict(self.resistors.units)}")
+
+        # the core's deck holds all three subcircuits, and SPICE ignores case
+        names = [self.name.lower(), self.quad.name.lower(), self.resistors.name.lower()]
+        if len(set(names)) < 3:
+            raise ValueError(f"MixerCore, its quad and its resistors need three different cell names, "
+                             f"not {self.name}, {self.quad.name} and {self.resistors.name}")
+
+        # place cp's drop to metal4 right of the quad's cp spine, or cn's drop crosses cp's strap
+        dx = self.quad.layout().bbox()[0] - self.resistors.layout().bbox()[0]
+        drop = self.resistors.core_box()[2] - DROP_INSET + dx
+        _, spines = self.quad.spine_centres(self.quad.row_width())
+        if spines["cp"] > drop + TOLERANCE:
+            raise ValueError(f"MixerCore resistor array is too narrow for its quad: the cp drop at x = {drop:.3f} um "
+                             f"lies left of the quad's cp spine at x = {spines['cp']:.3f} um, so the cp and cn "
+                             f"straps would cross on metal4")
 
     def b_side(self, resistor):
         """Track on which a resistor's b end leaves: its last unit's free head."""
@@ -53,7 +80,6 @@ class MixerCore(Primitive):
         return {"name": self.name, "ports": self.ports(), "quad": self.quad.name, "resistors": self.resistors.name}
 
     def layout(self):
-        self.check()
         out = Layout()
         quad, array = self.quad.layout(), self.resistors.layout()
         qx0, qy0, qx1, qy1 = quad.bbox()

@@ -1,14 +1,18 @@
 # Guard ring
+from collections.abc import Sequence
 from dataclasses import dataclass
 
 from ..layout import Layout
-from .base import Primitive
+from .base import Primitive, need_flag, need_name, need_number
 
 CONTACT = 0.17
 CONTACT_GAP = 0.17
 TAP_LAYERS = {"p": ("psd", "psc"), "n": ("nsd", "nsc")}
 NWELL_OVER_TAP = 0.18
 NWELL_WIDTH = 0.84
+MINIMUM_WIDTH = 0.41
+MINIMUM_INNER = 1.0
+TOLERANCE = 1e-9
 
 
 @dataclass
@@ -26,20 +30,28 @@ class GuardRing(Primitive):
         return [self.net]
 
     def check(self):
-        if self.tap not in TAP_LAYERS:
-            raise ValueError(f"tap must be p or n, not {self.tap!r}")
-        if self.width < 0.41:
-            raise ValueError("ring width under 0.41 um leaves no room for its contacts")
+        super().check()
+        if not isinstance(self.tap, str) or self.tap not in TAP_LAYERS:
+            raise ValueError(f"GuardRing tap must be p or n, not {self.tap!r}")
+        need_number("GuardRing", "width", self.width)
+        if self.width < MINIMUM_WIDTH - TOLERANCE:
+            raise ValueError(f"GuardRing width of {self.width} um is under {MINIMUM_WIDTH} um "
+                             f"and leaves no room for its contacts")
+        if isinstance(self.inner, str) or not isinstance(self.inner, Sequence) or len(self.inner) != 4:
+            raise ValueError(f"GuardRing inner must be a box (x0, y0, x1, y1) in um, not {self.inner!r}")
+        for field, value in zip(("x0", "y0", "x1", "y1"), self.inner):
+            need_number("GuardRing", f"inner {field}", value)
         x0, y0, x1, y1 = self.inner
-        if x1 - x0 < 1.0 or y1 - y0 < 1.0:
-            raise ValueError("inner box is under 1 um")
+        if min(x1 - x0, y1 - y0) < MINIMUM_INNER - TOLERANCE:
+            raise ValueError(f"GuardRing inner box of {x1 - x0:g} by {y1 - y0:g} um is under {MINIMUM_INNER:g} um")
+        need_name("GuardRing", "net", self.net)
+        need_flag("GuardRing", "well", self.well)
 
     def outer(self):
         x0, y0, x1, y1 = self.inner
         return (x0 - self.width, y0 - self.width, x1 + self.width, y1 + self.width)
 
     def layout(self):
-        self.check()
         diffusion, contact = TAP_LAYERS[self.tap]
         out = Layout()
         x0, y0, x1, y1 = self.inner

@@ -2,7 +2,7 @@
 from dataclasses import dataclass
 
 from ..layout import Layout
-from .base import Primitive
+from .base import Primitive, need_flag, need_integer, need_number
 from .guard_ring import GuardRing
 
 # Device terminals (drain, source) and gates, as in the mixer's Fig. 1
@@ -73,14 +73,20 @@ class Quad(Primitive):
     template = "quad.spice.j2"
 
     def check(self):
+        super().check()
+        need_number("Quad", "w", self.w, grid=True)
+        need_number("Quad", "l", self.l, grid=True)
+        need_integer("Quad", "fingers", self.fingers, 1)
+        need_integer("Quad", "rows", self.rows, 1)
+        need_flag("Quad", "isolated", self.isolated)
         if self.fingers % self.rows:
-            raise ValueError("fingers per device must divide into the rows")
+            raise ValueError(f"Quad fingers of {self.fingers} per device do not divide into {self.rows} rows")
         if (self.fingers // self.rows) % 2:
-            raise ValueError("each row needs an even number of fingers per device")
+            raise ValueError(f"Quad rows need an even number of fingers per device, not {self.fingers // self.rows}")
         if self.w < 1.0:
-            raise ValueError("finger width under 1 um leaves no room for the contacts")
+            raise ValueError(f"Quad w of {self.w} um is under 1 um and leaves no room for the contacts")
         if self.l < 0.15:
-            raise ValueError("gate length under 0.15 um")
+            raise ValueError(f"Quad l of {self.l} um is under the kit's 0.15 um")
 
     @property
     def body(self):
@@ -226,7 +232,6 @@ class Quad(Primitive):
         return (x0, y0, x1, y1)
 
     def layout(self):
-        self.check()
         out = Layout()
         width = self.row_width()
         left, right = self.spine_centres(width)

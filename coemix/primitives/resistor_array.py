@@ -1,11 +1,13 @@
 # Interdigitated res_xhigh_po array
+from collections.abc import Sequence
 from dataclasses import dataclass, field
 
 from ..layout import Layout
-from .base import Primitive
+from .base import Primitive, need_integer, need_mapping, need_name, need_number
 from .guard_ring import GuardRing
 
 WIDTHS = {0.35: "0p35", 0.69: "0p69", 1.41: "1p41", 2.85: "2p85", 5.73: "5p73"}
+RESERVED = {"dummy", "vss"}
 
 # Unit and routing geometry (um)
 HEAD = 2.16
@@ -44,20 +46,40 @@ class ResistorArray(Primitive):
     template = "resistor_array.spice.j2"
 
     def check(self):
+        super().check()
+        need_number("ResistorArray", "width", self.width)
         if self.width not in WIDTHS:
-            raise ValueError(f"res_xhigh_po comes in widths {sorted(WIDTHS)}, not {self.width}")
+            raise ValueError(f"ResistorArray width must be one of the res_xhigh_po widths {sorted(WIDTHS)}, "
+                             f"not {self.width}")
+        need_number("ResistorArray", "unit_length", self.unit_length, grid=True)
         if self.unit_length < 0.5:
-            raise ValueError("unit length under 0.5 um")
-        if not self.units or any(count < 1 for count in self.units.values()):
-            raise ValueError("every resistor needs at least one unit")
-        if "dummy" in self.units or "vss" in self.units:
-            raise ValueError("dummy and vss are reserved names")
+            raise ValueError(f"ResistorArray unit_length of {self.unit_length} um is under 0.5 um")
+
+        # resistors: names that stay apart in SPICE, which ignores case
+        need_mapping("ResistorArray", "units", self.units)
+        if not self.units:
+            raise ValueError("ResistorArray units name no resistor")
+        seen = set()
+        for name, count in self.units.items():
+            need_name("ResistorArray", "resistor", name)
+            need_integer("ResistorArray", f"units of {name}", count, 1)
+            if name.lower() in RESERVED:
+                raise ValueError(f"ResistorArray resistor name {name} is reserved, as are {sorted(RESERVED)}")
+            if name.lower() in seen:
+                raise ValueError(f"ResistorArray resistor names differ only in case at {name}")
+            seen.add(name.lower())
+
+        # order: a list of known names with every resistor's count
+        if self.order is not None:
+            if isinstance(self.order, str) or not isinstance(self.order, Sequence):
+                raise ValueError(f"ResistorArray order must be a list of resistor names, not {self.order!r}")
+            unknown = [name for name in self.order if not isinstance(name, str) or name not in self.units]
+            if unknown:
+                raise ValueError(f"ResistorArray order names unknown resistors {unknown}")
         order = self.slots()
         for name, count in self.units.items():
             if order.count(name) != count:
-                raise ValueError(f"order places {order.count(name)} units of {name}, not {count}")
-        if set(order) - set(self.units):
-            raise ValueError(f"order names unknown resistors {sorted(set(order) - set(self.units))}")
+                raise ValueError(f"ResistorArray order places {order.count(name)} units of {name}, not {count}")
 
     def slots(self):
         """Resistor of every inner slot, left to right."""
@@ -117,7 +139,6 @@ class ResistorArray(Primitive):
                 count * self.pitch - SPACING + EDGE + RING_MARGIN, self.height + depth + RING_MARGIN)
 
     def layout(self):
-        self.check()
         out = Layout()
         w, h = self.width, self.height
         units = self.unit_list()
