@@ -31,6 +31,12 @@ VIA2 = (69, 44)
 MET3 = (70, 20)
 LABELS = {(67, 5): LI1, (68, 5): MET1, (69, 5): MET2, (70, 5): MET3}
 
+# Conductors that must each close a loop over every closed tap ring
+RING_CONDUCTORS = {"li": LI1, "metal1": MET1}
+
+# Closing sizes in database units that tell an open ring from a tap strip
+CLOSING_STEPS = (100, 250, 500, 1000, 2500, 5000)
+
 # Contacts and the conductors they join, with "sd" for diffusion outside the gates
 VIAS = [
     (LICON, ("sd", TAP, POLY, LI1)),
@@ -121,6 +127,7 @@ class Extraction:
     fingers: list = field(default_factory=list)
     taps: list = field(default_factory=list)
     units: list = field(default_factory=list)
+    ring_conductors: dict = field(default_factory=dict)
 
 
 def device_name(device):
@@ -282,7 +289,7 @@ def check_resistor_end_dummies(units):
 # Guard rings
 
 def tap_region(taps):
-    """Merged tap shapes from polygons, boxes or (x0, y0, x1, y1) tuples in um."""
+    """Merged tap or conductor shapes from polygons, boxes or (x0, y0, x1, y1) tuples in um."""
     region = db.Region()
     for shape in taps:
         if isinstance(shape, db.DPolygon):
@@ -295,33 +302,43 @@ def tap_region(taps):
     return region.merged()
 
 
-def gap_centre(polygon):
-    """Centre of the largest piece that closes an open ring, or of its box if none does."""
-    ring = db.Region(polygon)
-    for size in (100, 250, 500, 1000, 2500, 5000):
-        closed = ring.sized(size).sized(-size)
+def closing(region):
+    """The first closing of a tap or conductor shape that encloses a hole, as (size, closed), or None."""
+    for size in CLOSING_STEPS:
+        closed = region.sized(size).sized(-size)
         if any(p.holes() for p in closed.each()):
-            pieces = list((closed - ring).each())
-            if pieces:
-                return max(pieces, key=lambda p: p.area()).bbox().center()
-    return polygon.bbox().center()
+            return size, closed
+    return None
+
+
+def gap_centre(region):
+    """Centre of the largest piece that closes an open ring, or of its box if none does."""
+    found = closing(region)
+    if found:
+        pieces = list((found[1] - region).each())
+        if pieces:
+            return max(pieces, key=lambda p: p.area()).bbox().center()
+    return region.bbox().center()
+
+
+def ring_box(polygon):
+    box = polygon.bbox()
+    return f"({box.left * DBU:.3f}, {box.bottom * DBU:.3f}) to ({box.right * DBU:.3f}, {box.top * DBU:.3f})"
 
 
 def check_guard_rings(fingers, taps):
     violations = []
     holes = []
     for polygon in tap_region(taps).each():
-        box = polygon.bbox()
-        if 2 * polygon.area() >= box.area():
-            continue
+        # a hole makes a closed ring; a hole that only a closing makes, an open one
         if polygon.holes():
             holes += [db.Region(db.Polygon(list(polygon.each_point_hole(h)))) for h in range(polygon.holes())]
             continue
-        gap = gap_centre(polygon)
-        violations.append(Violation(
-            f"tap ring in box ({box.left * DBU:.3f}, {box.bottom * DBU:.3f}) to "
-            f"({box.right * DBU:.3f}, {box.top * DBU:.3f}) is open",
-            gap.x * DBU, gap.y * DBU))
+        shape = db.Region(polygon)
+        if closing(shape) is None:
+            continue
+        gap = gap_centre(shape)
+        violations.append(Violation(f"tap ring in box {ring_box(polygon)} is open", gap.x * DBU, gap.y * DBU))
 
     # report unguarded fingers once per island
     outside = defaultdict(list)
@@ -335,6 +352,30 @@ def check_guard_rings(fingers, taps):
         violations.append(Violation(
             f"island {island}: {len(members)} of {islands[island]} fingers lie outside every closed tap ring",
             *members[0].centre))
+    return violations
+
+
+def check_ring_conductors(taps, conductors):
+    """Every closed tap ring needs a closed loop of li and one of metal1 over it, each around every hole."""
+    violations = []
+    for polygon in tap_region(taps).each():
+        if not polygon.holes():
+            continue
+        ring = db.Region(polygon)
+        inside = ring.hulls() - ring
+        for name in RING_CONDUCTORS:
+            over = tap_region(conductors.get(name, [])) & ring
+            if not over.is_empty() and (inside - over.hulls()).is_empty():
+                continue
+
+            # point at the cut, or at the ring when nothing covers it
+            if over.is_empty():
+                centre = polygon.bbox().center()
+                message = f"tap ring in box {ring_box(polygon)} has no {name} over it"
+            else:
+                centre = gap_centre(over)
+                message = f"{name} over the tap ring in box {ring_box(polygon)} is cut"
+            violations.append(Violation(message, centre.x * DBU, centre.y * DBU))
     return violations
 
 
@@ -512,8 +553,11 @@ def extract(path):
                               nets["G"], nets["S"], nets["D"], island))
 
     taps = [p.to_dtype(dbu) for p in db.Region(top.begin_shapes_rec(layout.layer(*TAP))).merged().each()]
+    tap = flat_region(layout, top, TAP)
+    conductors = {name: [p.to_dtype(dbu) for p in (flat_region(layout, top, number) & tap).merged().each()]
+                  for name, number in RING_CONDUCTORS.items()}
     return Extraction(top.name, sorted(fingers, key=lambda f: (f.island, f.x0, f.y0)), taps,
-                      sorted(units, key=lambda u: (u.x0, u.y0)))
+                      sorted(units, key=lambda u: (u.x0, u.y0)), conductors)
 
 
 def extract_fingers(path):
@@ -525,7 +569,8 @@ def extract_fingers(path):
 CHECKS = [
     ("common_centroid", lambda found: check_common_centroid(found.fingers)),
     ("end_dummies", lambda found: check_end_dummies(found.fingers) + check_resistor_end_dummies(found.units)),
-    ("guard_rings", lambda found: check_guard_rings(found.fingers, found.taps)),
+    ("guard_rings", lambda found: check_guard_rings(found.fingers, found.taps)
+                    + check_ring_conductors(found.taps, found.ring_conductors)),
 ]
 
 

@@ -29,6 +29,9 @@ BUS = 0.4
 RING = 0.41
 RING_MARGIN = 1.0
 RING_GAP = 0.27
+RING_CUT = 1.0
+SMALL_INNER = 1.5
+SMALL_GAP = 0.5
 
 # Resistor row geometry (um)
 UNIT_WIDTH = 0.69
@@ -54,6 +57,15 @@ MOS_CASES = {
     "no_last_dummy": {"last_dummy": False},
     "ring_gap": {"ring_gap": RING_GAP},
     "split_drain_bus": {"split_drain": True},
+    "ring_li_cut": {"ring_cuts": {LI1: RING_CUT}},
+    "ring_metal1_cut": {"ring_cuts": {MET1: RING_CUT}},
+    "ring_li_metal1_cut": {"ring_cuts": {LI1: RING_CUT, MET1: RING_CUT}},
+}
+
+# Rings around a small inner box, with or without a finger inside
+SMALL_RING_CASES = {
+    "small_ring_finger": {"finger": True},
+    "small_ring_gap": {"gap": SMALL_GAP},
 }
 
 # Resistor rows listed bottom to top
@@ -75,7 +87,7 @@ RESISTOR_CASES = {
     "res_body_without_poly": {"rows": [{"bare_body": True}]},
 }
 
-CASES = {**MOS_CASES, **RESISTOR_CASES}
+CASES = {**MOS_CASES, **RESISTOR_CASES, **SMALL_RING_CASES}
 
 
 class Drawing:
@@ -162,20 +174,35 @@ def draw_row(drawing, row=ROW, first_dummy=True, last_dummy=True, split_drain=Fa
     return (0, source_bus[0], right, drain_bus[1])
 
 
-def draw_ring(drawing, inner, gap=None):
-    """A p-tap ring with li1 around the inner box, optionally cut in the middle of its bottom side."""
+def draw_ring(drawing, inner, gap=None, cuts=None):
+    """A p-tap ring with li1 and met1 around the inner box, cut in the middle of its bottom side.
+
+    A gap cuts every layer; cuts maps single layers to the length they are cut by.
+    """
     x0, y0, x1, y1 = inner
     X0, Y0, X1, Y1 = x0 - RING, y0 - RING, x1 + RING, y1 + RING
-    sides = [(X0, y1, X1, Y1), (X0, y0, x0, y1), (x1, y0, X1, y1)]
-    if gap:
-        middle = (X0 + X1) / 2
-        sides += [(X0, Y0, middle - gap / 2, y0), (middle + gap / 2, Y0, X1, y0)]
-    else:
-        sides.append((X0, Y0, X1, y0))
-    for side in sides:
-        drawing.box(TAP, *side)
-        drawing.box(LI1, *side)
+    lengths = {layer: gap for layer in (TAP, LI1, MET1)} if gap else {}
+    lengths.update(cuts or {})
+    for layer in (TAP, LI1, MET1):
+        sides = [(X0, y1, X1, Y1), (X0, y0, x0, y1), (x1, y0, X1, y1)]
+        cut = lengths.get(layer)
+        if cut:
+            middle = (X0 + X1) / 2
+            sides += [(X0, Y0, middle - cut / 2, y0), (middle + cut / 2, Y0, X1, y0)]
+        else:
+            sides.append((X0, Y0, X1, y0))
+        for side in sides:
+            drawing.box(layer, *side)
     drawing.label(LI1_LABEL, "vss", X0 + RING / 2, (y0 + y1) / 2)
+
+
+def draw_small_ring_case(drawing, finger=False, gap=None):
+    """A ring around a small inner box, optionally with one unconnected finger inside."""
+    inner = (0.0, 0.0, SMALL_INNER, SMALL_INNER)
+    if finger:
+        drawing.box(DIFF, 0.25, 0.45, 1.25, 1.05)
+        drawing.box(POLY, 0.65, 0.3, 0.8, 1.2)
+    draw_ring(drawing, inner, gap)
 
 
 def resistor_units(order=RESISTORS, first_dummy=True, last_dummy=True, tail=()):
@@ -273,10 +300,13 @@ def draw_case(name, folder):
     drawing = Drawing(name)
     if name in RESISTOR_CASES:
         draw_resistor_case(drawing, **options)
+    elif name in SMALL_RING_CASES:
+        draw_small_ring_case(drawing, **options)
     else:
         gap = options.pop("ring_gap", None)
+        cuts = options.pop("ring_cuts", None)
         x0, y0, x1, y1 = draw_row(drawing, **options)
-        draw_ring(drawing, (x0 - RING_MARGIN, y0 - RING_MARGIN, x1 + RING_MARGIN, y1 + RING_MARGIN), gap)
+        draw_ring(drawing, (x0 - RING_MARGIN, y0 - RING_MARGIN, x1 + RING_MARGIN, y1 + RING_MARGIN), gap, cuts)
     path = Path(folder) / f"{name}.gds"
     drawing.write(path)
     return path
