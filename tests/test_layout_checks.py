@@ -492,3 +492,181 @@ def test_unusable_file_does_not_hide_others(tmp_path, cases):
     result = run_cli(cases["centroid_pass"], tmp_path / "missing.gds")
     assert result.returncode == 2
     assert result.stdout.count("PASS") == 3
+
+
+# Small rings and the conductors over a ring
+
+SMALL = (0.0, 0.0, 1.5, 1.5)
+SMALL_FINGER = Finger(0.65, 0.45, 0.8, 1.05, "g", "s", "d", 0)
+
+
+def cut_ring(inner, width=0.41, start=None, length=0.0):
+    """Ring sides as boxes, with the bottom side cut from start over length when start is given."""
+    x0, y0, x1, y1 = inner
+    X0, Y0, X1, Y1 = x0 - width, y0 - width, x1 + width, y1 + width
+    sides = [(X0, y1, X1, Y1), (X0, y0, x0, y1), (x1, y0, X1, y1)]
+    if start is None:
+        return sides + [(X0, Y0, X1, y0)]
+    return sides + [(X0, Y0, start, y0), (start + length, Y0, X1, y0)]
+
+
+def whole(inner):
+    return {"li": cut_ring(inner), "metal1": cut_ring(inner)}
+
+
+@pytest.mark.parametrize("inner", [(0.0, 0.0, 1.0, 1.0), SMALL, (0.0, 0.0, 2.0, 2.0)])
+@pytest.mark.parametrize("length, closed", [(0.0, True), (0.005, False), (0.5, False)])
+def test_small_ring_gap(inner, length, closed):
+    # rings that fill more than half their box were once taken for solid tap
+    middle = (inner[0] + inner[2]) / 2
+    taps = cut_ring(inner, start=middle, length=length)
+    violations = checks.check_guard_rings([], taps)
+    print(f"inner {inner}, gap {length} um: {violations}")
+    assert [v.message.endswith("is open") for v in violations] == ([] if closed else [True])
+    if not closed:
+        assert abs(violations[0].x - middle - length / 2) < 0.01 and abs(violations[0].y + 0.205) < 0.01
+
+
+def test_small_closed_ring_guards_its_finger():
+    assert checks.check_guard_rings([SMALL_FINGER], cut_ring(SMALL)) == []
+    violations = checks.check_guard_rings([SMALL_FINGER], cut_ring(SMALL, start=0.5, length=0.5))
+    print(violations)
+    assert ["is open" in v.message for v in violations] == [True, False]
+    assert "1 of 1 fingers lie outside" in violations[1].message
+
+
+@pytest.mark.parametrize("length, reported", [(10.0, True), (10.01, False)])
+def test_widest_gap_reported(length, reported):
+    # past the widest closing a ring reads as a bent strip, and only its fingers still fail
+    taps = cut_ring((0.0, 0.0, 30.0, 30.0), start=5.0, length=length)
+    inside = Finger(15.0, 15.0, 15.5, 17.0, "g", "s", "d", 0)
+    empty = checks.check_guard_rings([], taps)
+    guarded = checks.check_guard_rings([inside], taps)
+    print(f"gap {length} um: {empty} / {guarded}")
+    assert bool(empty) == reported
+    assert "1 of 1 fingers lie outside" in guarded[-1].message
+
+
+def test_solid_tap_is_no_ring():
+    taps = [(0.0, 0.0, 2.0, 2.0), (5.0, 0.0, 5.41, 20.0), (10.0, 0.0, 12.0, 0.41), (10.0, 0.0, 10.41, 3.0)]
+    assert checks.check_guard_rings([], taps) == []
+
+
+@pytest.mark.parametrize("cut", [[], ["li"], ["metal1"], ["li", "metal1"]])
+@pytest.mark.parametrize("length", [0.005, 1.0])
+def test_ring_conductor_cut(cut, length):
+    conductors = {name: cut_ring(INNER, start=4.0, length=length) if name in cut else cut_ring(INNER)
+                  for name in ("li", "metal1")}
+    violations = checks.check_ring_conductors(cut_ring(INNER), conductors)
+    print(f"{cut} cut by {length} um: {violations}")
+    assert [v.message.split()[0] for v in violations] == cut
+    for violation in violations:
+        assert violation.message.endswith("is cut")
+        assert abs(violation.x - 4.0 - length / 2) < 0.01 and abs(violation.y - INNER[1] + 0.205) < 0.01
+
+
+def test_ring_conductor_just_closed():
+    # two pieces that meet close the loop
+    conductors = {"li": cut_ring(INNER, start=4.0, length=0.0), "metal1": cut_ring(INNER, start=6.0, length=0.0)}
+    assert checks.check_ring_conductors(cut_ring(INNER), conductors) == []
+
+
+@pytest.mark.parametrize("first, second", [(0.5, 2.0), (2.0, 0.5)])
+@pytest.mark.parametrize("reverse", [False, True])
+def test_each_ring_reports_its_own_cut(first, second, reverse):
+    # two rings cut by unequal lengths, listed in either order
+    left, right = (0.0, 0.0, 10.0, 10.0), (20.0, 0.0, 30.0, 10.0)
+    metal1 = cut_ring(left, start=3.0, length=first) + cut_ring(right, start=23.0, length=second)
+    taps = cut_ring(left) + cut_ring(right)
+    if reverse:
+        metal1.reverse()
+        taps.reverse()
+    conductors = {"li": cut_ring(left) + cut_ring(right), "metal1": metal1}
+    violations = sorted(checks.check_ring_conductors(taps, conductors), key=lambda v: v.x)
+    print(violations)
+    assert len(violations) == 2
+    assert abs(violations[0].x - 3.0 - first / 2) < 0.01 and abs(violations[1].x - 23.0 - second / 2) < 0.01
+
+
+def test_conductor_beside_the_ring_does_not_count():
+    # a closed metal1 loop just outside the tap covers none of it
+    conductors = {"li": cut_ring(INNER), "metal1": cut_ring((INNER[0] - 0.5, INNER[1] - 0.5,
+                                                               INNER[2] + 0.5, INNER[3] + 0.5), width=0.09)}
+    violations = checks.check_ring_conductors(cut_ring(INNER), conductors)
+    assert [v.message.split(" over")[0].split()[-1] for v in violations] == ["metal1"]
+    assert "has no metal1" in violations[0].message
+
+
+@pytest.mark.parametrize("conductors, missing", [
+    ({}, ["li", "metal1"]),
+    ({"li": cut_ring(INNER)}, ["metal1"]),
+    ({"metal1": cut_ring(INNER)}, ["li"]),
+])
+def test_missing_ring_conductor_fails(conductors, missing):
+    violations = checks.check_ring_conductors(cut_ring(INNER), conductors)
+    assert [v.message.split("has no ")[1].split()[0] for v in violations] == missing
+
+
+@pytest.mark.parametrize("conductors", [{"li": [(0.0, 0.0, 1.0)], "metal1": []}, {"li": ["abc"]}, {"li": None}])
+def test_garbled_ring_conductor_fails(conductors):
+    with pytest.raises(TypeError):
+        checks.check_ring_conductors(cut_ring(INNER), conductors)
+
+
+def test_open_ring_needs_no_conductor_loop():
+    # an open tap ring is reported once, by the tap check
+    taps = cut_ring(INNER, start=4.0, length=1.0)
+    assert checks.check_ring_conductors(taps, {}) == []
+
+
+@pytest.mark.parametrize("name, messages", [
+    ("small_ring_finger", []),
+    ("small_ring_gap", ["is open"]),
+    ("ring_li_cut", ["li over the tap ring"]),
+    ("ring_metal1_cut", ["metal1 over the tap ring"]),
+    ("ring_li_metal1_cut", ["li over the tap ring", "metal1 over the tap ring"]),
+])
+def test_drawn_ring_cases(cases, name, messages):
+    result = run_cli(cases[name])
+    failures = [line for line in result.stdout.splitlines() if line.startswith("FAIL")]
+    assert len(failures) == len(messages)
+    for line, message in zip(failures, messages):
+        assert line.startswith("FAIL guard_rings check: ") and message in line
+    assert result.stdout.count("PASS") == 3 - bool(messages)
+    assert result.returncode == (1 if messages else 0)
+
+
+def test_drawn_cut_points_at_the_cut(cases):
+    found = checks.extract(cases["ring_li_metal1_cut"])
+    assert {name: len(shapes) for name, shapes in found.ring_conductors.items()} == {"li": 1, "metal1": 1}
+    violations = checks.check_ring_conductors(found.taps, found.ring_conductors)
+    middle = (found.taps[0].bbox().left + found.taps[0].bbox().right) / 2
+    assert len(violations) == 2 and all(abs(v.x - middle) < 0.01 for v in violations)
+
+
+@pytest.mark.parametrize("name", BUILT)
+def test_built_ring_conductors_close(built, name):
+    found = checks.extract(built[name])
+    closed = [p for p in checks.tap_region(found.taps).each() if p.holes()]
+    print(f"{name}: {len(closed)} closed rings")
+    assert closed
+    assert checks.check_ring_conductors(found.taps, found.ring_conductors) == []
+
+
+@pytest.mark.parametrize("layer, name", [(draw_cases.LI1, "li"), (draw_cases.MET1, "metal1")])
+def test_built_ring_cut_fails(built, tmp_path, layer, name):
+    # cut one conductor over the bottom side of the reference ring by 1 um
+    layout = db.Layout()
+    layout.read(str(built["coemix_guard_ring"]))
+    top = layout.top_cell()
+    top.flatten(-1, True)
+    index = layout.layer(*layer)
+    kept = db.Region(top.shapes(index)) - db.Region(db.DBox(4.5, -1.0, 5.5, 0.5).to_itype(layout.dbu))
+    top.shapes(index).clear()
+    top.shapes(index).insert(kept)
+    path = tmp_path / f"guard_ring_{name}_cut.gds"
+    layout.write(str(path))
+
+    result = run_cli(path)
+    assert result.returncode == 1
+    assert f"FAIL guard_rings check: {name} over the tap ring" in result.stdout
