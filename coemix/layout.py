@@ -7,8 +7,8 @@ GRID = 0.005
 # then metals. Magic keeps a contact when its own metals are painted over it.
 PAINT_ORDER = [
     "dnwell", "pwell", "nwell",
-    "ndiff", "psd", "nsd", "poly", "xpres",
-    "li", "ndc", "psc", "nsc", "pc", "xpc",
+    "ndiff", "pdiff", "psd", "nsd", "poly", "nfetlvt", "pfetlvt", "xpres",
+    "li", "ndc", "pdc", "psc", "nsc", "pc", "xpc",
     "mcon", "m1", "via1", "m2", "via2", "m3", "via3", "m4",
 ]
 

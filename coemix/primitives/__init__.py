@@ -1,5 +1,7 @@
+from .current_mirror import CurrentMirror
+from .diff_pair import DiffPair
 from .guard_ring import GuardRing
 from .quad import Quad
 from .resistor_array import ResistorArray
 
-__all__ = ["GuardRing", "Quad", "ResistorArray"]
+__all__ = ["CurrentMirror", "DiffPair", "GuardRing", "Quad", "ResistorArray"]

@@ -1,0 +1,59 @@
+# Differential pair
+from dataclasses import dataclass
+
+from .mos_array import MosArray, chain, closed, mirrored
+
+# Devices as (drain, gate, source)
+DEVICES = {"A": ("d1", "g1", "s"), "B": ("d2", "g2", "s")}
+
+
+@dataclass
+class DiffPair(MosArray):
+    """Two matched devices A and B on a common source, common-centroid, with end dummies and guard rings."""
+    name: str = "coemix_diff_pair"
+    device: str = "nfet_01v8"
+    w: float = 2.0
+    l: float = 0.5
+    fingers: int = 2
+    rows: int = 1
+    isolated: bool = False
+    template = "diff_pair.spice.j2"
+
+    def check(self):
+        super().check()
+        if self.fingers % self.rows:
+            raise ValueError(f"DiffPair fingers of {self.fingers} per device do not divide into {self.rows} rows")
+        per_row = self.fingers // self.rows
+        if per_row % 2 and self.rows % 2:
+            raise ValueError(f"DiffPair rows of {per_row} fingers per device need an even number of rows, "
+                             f"not {self.rows}, to put both centroids on the centre")
+
+    def signal_ports(self):
+        return ["g1", "g2", "d1", "d2", "s"]
+
+    def spine_order(self):
+        return ["g1", "g2", "d1", "d2", "s"]
+
+    def terminals(self):
+        return dict(DEVICES)
+
+    def arrangement(self):
+        """ABBA groups in a row and BAAB in the next; an odd count per row pairs each row with its mirror."""
+        ends = {device: (drain, source) for device, (drain, _, source) in DEVICES.items()}
+        per_row = self.fingers // self.rows
+        rows = []
+        for row in range(self.rows):
+            group = ["A", "B", "B", "A"] if row % 2 == 0 else ["B", "A", "A", "B"]
+            if per_row % 2 == 0:
+                rows.append(chain(group * (per_row // 2), ends))
+            elif row < self.rows // 2:
+                rows.append(chain(group * (per_row // 2) + group[:2], ends))
+            else:
+                rows.append(mirrored(rows[self.rows - 1 - row]))
+        return [closed(slots) for slots in rows]
+
+    def gates(self, row):
+        return ("g1", "g2") if row % 2 == 0 else ("g2", "g1")
+
+    def tracks(self, row):
+        return (["d1", "d2"] if row % 2 == 0 else ["d2", "d1"]), ["s"]

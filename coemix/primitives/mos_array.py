@@ -1,0 +1,381 @@
+# MOS finger arrays
+from dataclasses import dataclass
+
+from ..layout import Layout
+from .base import Primitive, need_flag, need_integer, need_number
+from .guard_ring import GuardRing
+from .quad import (CONTACT, DIFFUSION, DUMMY_CONTACT, DUMMY_LI, GATE_BUS, NWELL_INSIDE_DNWELL,
+                   NWELL_RING, PTAP_TO_NWELL, RING_MARGIN, ROW_GAP, SPINE_OFFSET, SPINE_PITCH, SPINE_WIDTH, STRIP,
+                   TAP_WIDTH, Finger, Quad)
+
+DUMMY = "dummy"
+
+
+@dataclass(frozen=True)
+class Kind:
+    """How Magic draws a kit device: diffusion, its contact, the type painted over the gate."""
+    polarity: str
+    diffusion: str
+    contact: str
+    gate: str
+    shortest: float
+
+
+KINDS = {
+    "nfet_01v8": Kind("n", "ndiff", "ndc", "", 0.15),
+    "nfet_01v8_lvt": Kind("n", "ndiff", "ndc", "nfetlvt", 0.15),
+    "pfet_01v8_lvt": Kind("p", "pdiff", "pdc", "pfetlvt", 0.35),
+}
+
+# Bus tracks beside a row, counted outwards from the diffusion (um)
+TRACK = (1.1, 1.6)
+TRACK_PITCH = 0.8
+
+# Gate contacts clear the p-diffusion's implant by 0.235 um (licon.9), so they sit higher than the quad's
+GATE_CONTACT = (0.25, 0.42)
+
+# Poly past a gate contact on each side (um)
+POLY_OVER_CONTACT = 0.05
+
+# A pfet array's n-well reaches this far past its n-tap ring (um)
+NWELL_OVER_RING = 0.4
+
+
+@dataclass(frozen=True)
+class Slot:
+    """One finger in a row: its device and the nets of its left and right diffusion columns."""
+    device: str
+    left: str
+    right: str
+
+    def flipped(self):
+        return Slot(self.device, self.right, self.left)
+
+
+def chain(order, terminals):
+    """Slots for the devices in order, with the fewest isolation dummies where neighbours share no net.
+
+    terminals maps a device to its (drain, source). A finger may face either way, so the search keeps,
+    for every net the row can end on so far, the cheapest slots that end there.
+    """
+    best = {None: (0, [])}
+    for device in order:
+        drain, source = terminals[device]
+        step = {}
+        for start, end in ((source, drain), (drain, source)):
+            for column, (count, slots) in best.items():
+                if column is None or column == start:
+                    candidate = (count, slots + [Slot(device, start, end)])
+                else:
+                    candidate = (count + 1, slots + [Slot(DUMMY, column, start), Slot(device, start, end)])
+                if end not in step or candidate[0] < step[end][0]:
+                    step[end] = candidate
+        best = step
+    return min(best.values(), key=lambda item: item[0])[1]
+
+
+def mirrored(slots):
+    """The row seen from its other end."""
+    return [slot.flipped() for slot in reversed(slots)]
+
+
+def closed(slots):
+    """A row with a dummy at each end, both columns of which sit on the row's end net."""
+    first, last = slots[0].left, slots[-1].right
+    return [Slot(DUMMY, first, first)] + slots + [Slot(DUMMY, last, last)]
+
+
+def spread(counts):
+    """Devices repeated by their counts, each spread evenly along the sequence."""
+    keyed = []
+    for rank, (device, count) in enumerate(counts.items()):
+        keyed += [((2 * k + 1) / (2 * count), rank, device) for k in range(count)]
+    return [device for _, _, device in sorted(keyed)]
+
+
+def interleaved(counts):
+    """An order of fingers in two-finger units, with single fingers at the ends of the sequence.
+
+    A unit of two fingers around its drain joins any other unit on the common source. The first single
+    goes to the end of the sequence, where a mirrored half meets its mirror on the same drain, and the
+    second to its start, next to the row's end dummy.
+    """
+    units = {device: count // 2 for device, count in counts.items() if count >= 2}
+    singles = [device for device, count in counts.items() if count % 2]
+    order = [device for device in spread(units) for _ in range(2)]
+    if len(singles) > 1:
+        order = [singles[1]] + order + singles[2:]
+    return order + singles[:1]
+
+
+class MosArray(Primitive):
+    """Fingers of kit MOS devices in rows, with dummies, buses to metal3 spines and guard rings.
+
+    A subclass sets device, w, l, rows and isolated and gives its devices, its rows of slots, its
+    signal ports and the buses of each row.
+    """
+
+    # Checks
+
+    def check(self):
+        super().check()
+        owner = type(self).__name__
+        if not isinstance(self.device, str) or self.device not in KINDS:
+            raise ValueError(f"{owner} device must be one of {', '.join(KINDS)}, not {self.device!r}")
+        need_number(owner, "w", self.w, grid=True)
+        need_number(owner, "l", self.l, grid=True)
+        need_integer(owner, "fingers", self.fingers, 1)
+        need_integer(owner, "rows", self.rows, 1)
+        need_flag(owner, "isolated", self.isolated)
+        if self.w < 1.0:
+            raise ValueError(f"{owner} w of {self.w} um is under 1 um and leaves no room for the contacts")
+        shortest = KINDS[self.device].shortest
+        if self.l < shortest:
+            raise ValueError(f"{owner} l of {self.l} um is under the {shortest:g} um that {self.device} needs")
+        if self.isolated and self.kind.polarity == "p":
+            raise ValueError(f"{owner} isolated applies to nfets only; a pfet array always has its own n-well")
+
+    def arrangement(self):
+        """Rows of slots; refuses with a ValueError a size that has no common-centroid arrangement."""
+        raise NotImplementedError
+
+    # Nets
+
+    @property
+    def kind(self):
+        return KINDS[self.device]
+
+    @property
+    def body(self):
+        return "vbody" if self.isolated or self.kind.polarity == "p" else "vss"
+
+    def body_ports(self):
+        if self.kind.polarity == "p":
+            return ["vbody", "vss"]
+        return ["vbody", "vdd", "vss"] if self.isolated else ["vss"]
+
+    def ports(self):
+        return self.signal_ports() + self.body_ports()
+
+    def signal_ports(self):
+        raise NotImplementedError
+
+    def terminals(self):
+        """Every device as (drain, gate, source)."""
+        raise NotImplementedError
+
+    def gates(self, row):
+        """The gate nets contacted above and below a row; None for no bus."""
+        raise NotImplementedError
+
+    def tracks(self, row):
+        """The diffusion nets whose metal2 buses run above and below a row, nearest first."""
+        raise NotImplementedError
+
+    def spine_order(self):
+        return self.signal_ports()
+
+    # Fingers
+
+    @property
+    def pitch(self):
+        return self.l + DIFFUSION
+
+    def row_width(self, slots):
+        return len(slots) * self.pitch + DIFFUSION
+
+    def finger_list(self):
+        """Every finger with its nets, position and share of the diffusion."""
+        self.check()
+        terminals = self.terminals()
+        fingers = []
+        for row, slots in enumerate(self.arrangement()):
+            count = len(slots)
+            for i, slot in enumerate(slots):
+                if slot.device == DUMMY:
+                    drain, gate, source = slot.left, self.body, slot.right
+                else:
+                    drain, gate, source = terminals[slot.device]
+                finger = Finger(len(fingers), row, slot.device, drain, gate, source, i * self.pitch + DIFFUSION)
+
+                # split each shared column between its two fingers
+                for column, side in ((i, slot.left), (i + 1, slot.right)):
+                    shared = 2 if 0 < column < count else 1
+                    area = DIFFUSION * self.w / shared
+                    perimeter = 2 * DIFFUSION / shared + (self.w if shared == 1 else 0.0)
+                    if side == drain and not finger.area_d:
+                        finger.area_d, finger.perimeter_d = area, perimeter
+                    else:
+                        finger.area_s, finger.perimeter_s = area, perimeter
+                fingers.append(finger)
+        return fingers
+
+    def context(self):
+        return {"name": self.name, "ports": self.ports(), "body": self.body, "device": self.device,
+                "w": self.w, "l": self.l, "fingers": self.finger_list()}
+
+    # Layout
+
+    def track_y(self, net, row):
+        """Vertical extent of a row's metal2 bus for a net, relative to the diffusion."""
+        above, below = self.tracks(row)
+        if net in above:
+            k = above.index(net)
+            return (self.w + TRACK[0] + k * TRACK_PITCH, self.w + TRACK[1] + k * TRACK_PITCH)
+        k = below.index(net)
+        return (-TRACK[1] - k * TRACK_PITCH, -TRACK[0] - k * TRACK_PITCH)
+
+    def extents(self):
+        """Reach of the buses above and below the diffusion."""
+        above, below = self.tracks(0)
+        return (TRACK[1] + (len(above) - 1) * TRACK_PITCH, TRACK[1] + (len(below) - 1) * TRACK_PITCH)
+
+    def row_pitch(self):
+        above, below = self.extents()
+        return self.w + above + below + ROW_GAP
+
+    def spine_centres(self, width):
+        order = self.spine_order()
+        left = {net: -SPINE_OFFSET - k * SPINE_PITCH for k, net in enumerate(order)}
+        right = {net: width + SPINE_OFFSET + k * SPINE_PITCH for k, net in enumerate(order)}
+        return left, right
+
+    def core_box(self, width):
+        """The box inside the innermost ring."""
+        left, right = self.spine_centres(width)
+        above, below = self.extents()
+        return (min(left.values()) - SPINE_WIDTH / 2 - RING_MARGIN, -below - RING_MARGIN,
+                max(right.values()) + SPINE_WIDTH / 2 + RING_MARGIN,
+                (self.rows - 1) * self.row_pitch() + self.w + above + RING_MARGIN)
+
+    def row_layout(self, row, slots, ring_li):
+        out = Layout()
+        kind = self.kind
+        terminals = self.terminals()
+        w, s, p = self.w, DIFFUSION, self.pitch
+        half = CONTACT / 2
+        nets = [slots[0].left] + [slot.right for slot in slots]
+        out.rect(kind.diffusion, 0, 0, self.row_width(slots), w)
+
+        # source and drain columns: contact, li, mcon and a metal1 strip to the net's bus
+        for k, net in enumerate(nets):
+            cx = k * p + s / 2
+            out.rect("li", cx - half, 0.06, cx + half, w - 0.06)
+            out.rect(kind.contact, cx - half, 0.14, cx + half, w - 0.14)
+            out.rect("mcon", cx - half, 0.14, cx + half, w - 0.14)
+            low, high = self.track_y(net, row)
+            if low > 0:
+                out.rect("m1", cx - STRIP / 2, 0.08, cx + STRIP / 2, high - 0.05)
+            else:
+                out.rect("m1", cx - STRIP / 2, low + 0.05, cx + STRIP / 2, w - 0.08)
+            middle = (low + high) / 2
+            out.rect("via1", cx - 0.13, middle - 0.13, cx + 0.13, middle + 0.13)
+
+        # body li above and below the row, from ring to ring, for the dummy gates
+        for base, sign in ((w, 1), (0.0, -1)):
+            out.rect("li", ring_li[0], base + sign * DUMMY_LI[0], ring_li[1], base + sign * DUMMY_LI[1])
+
+        # gates: contacted on the side of their bus, dummies on both sides into the body li
+        top, bottom = self.gates(row)
+        for i, slot in enumerate(slots):
+            x0, x1 = i * p + s, (i + 1) * p
+            if kind.gate:
+                out.rect(kind.gate, x0, 0, x1, w)
+            if slot.device == DUMMY:
+                out.rect("poly", x0, -DUMMY_CONTACT[1] - 0.08, x1, w + DUMMY_CONTACT[1] + 0.08)
+                self.gate_contact(out, x0, x1, w + DUMMY_CONTACT[0], w + DUMMY_CONTACT[1])
+                self.gate_contact(out, x0, x1, -DUMMY_CONTACT[1], -DUMMY_CONTACT[0])
+                continue
+            gate = terminals[slot.device][1]
+            if gate == top:
+                out.rect("poly", x0, -0.13, x1, w + GATE_BUS[1])
+                self.gate_contact(out, x0, x1, w + GATE_CONTACT[0], w + GATE_CONTACT[1])
+            elif gate == bottom:
+                out.rect("poly", x0, -GATE_BUS[1], x1, w + 0.13)
+                self.gate_contact(out, x0, x1, -GATE_CONTACT[1], -GATE_CONTACT[0])
+            else:
+                raise ValueError(f"{self.name} row {row} has no bus for gate {gate}")
+        return out
+
+    @staticmethod
+    def gate_contact(out, x0, x1, y0, y1):
+        """A poly contact across a gate, on a poly pad where the gate is too short to hold it."""
+        middle = (x0 + x1) / 2
+        width = max(x1 - x0 - 2 * POLY_OVER_CONTACT, CONTACT)
+        if x1 - x0 < CONTACT + 2 * POLY_OVER_CONTACT:
+            pad = CONTACT / 2 + POLY_OVER_CONTACT
+            out.rect("poly", middle - pad, y0 - POLY_OVER_CONTACT, middle + pad, y1 + POLY_OVER_CONTACT)
+        out.rect("pc", middle - width / 2, y0, middle + width / 2, y1)
+
+    def layout(self):
+        out = Layout()
+        rows = self.arrangement()
+        width = self.row_width(rows[0])
+        left, right = self.spine_centres(width)
+        box = self.core_box(width)
+        ring_li = (box[0] - TAP_WIDTH / 2, box[2] + TAP_WIDTH / 2)
+        above, below = self.extents()
+
+        for row, slots in enumerate(rows):
+            dy = row * self.row_pitch()
+            out.add(self.row_layout(row, slots, ring_li), 0, dy)
+
+            # gate buses on li from spine to spine, with their stacks
+            top, bottom = self.gates(row)
+            for net, (y0, y1) in ((top, (self.w + GATE_BUS[0], self.w + GATE_BUS[1])),
+                                  (bottom, (-GATE_BUS[1], -GATE_BUS[0]))):
+                if net is None:
+                    continue
+                out.rect("li", left[net], dy + y0, right[net], dy + y1)
+                for x in (left[net], right[net]):
+                    Quad.stack(out, x, dy + (y0 + y1) / 2)
+
+            # diffusion buses on metal2 from spine to spine
+            for net in sum(self.tracks(row), []):
+                y0, y1 = self.track_y(net, row)
+                out.rect("m2", left[net] - SPINE_WIDTH / 2, dy + y0, right[net] + SPINE_WIDTH / 2, dy + y1)
+                for x in (left[net], right[net]):
+                    out.rect("via2", x - 0.14, dy + (y0 + y1) / 2 - 0.14, x + 0.14, dy + (y0 + y1) / 2 + 0.14)
+
+        # spines on metal3, ports on the left ones
+        y0 = -below
+        y1 = (self.rows - 1) * self.row_pitch() + self.w + above
+        for net in self.spine_order():
+            for x in (left[net], right[net]):
+                out.rect("m3", x - SPINE_WIDTH / 2, y0, x + SPINE_WIDTH / 2, y1)
+            out.label(net, "m3", left[net] - SPINE_WIDTH / 2, y0, left[net] + SPINE_WIDTH / 2, y1)
+
+        self.rings(out, box)
+        return out
+
+    def rings(self, out, box):
+        """The body ring around the core box, and the wells and outer rings the device needs."""
+        if self.kind.polarity == "p":
+            inner = GuardRing(name="inner", inner=box, tap="n", width=TAP_WIDTH, net=self.body, well=False)
+            out.add(inner.layout())
+            well = tuple(v + d * NWELL_OVER_RING for v, d in zip(inner.outer(), (-1, -1, 1, 1)))
+            out.rect("nwell", *well)
+            outer_box = tuple(v + d * PTAP_TO_NWELL for v, d in zip(well, (-1, -1, 1, 1)))
+            out.add(GuardRing(name="outer", inner=outer_box, tap="p", width=TAP_WIDTH, net="vss").layout())
+            return
+
+        inner = GuardRing(name="inner", inner=box, tap="p", width=TAP_WIDTH, net=self.body)
+        out.add(inner.layout())
+        if not self.isolated:
+            return
+
+        # isolated p-well: the n-well ring straddles the deep n-well edge
+        ox0, oy0, ox1, oy1 = inner.outer()
+        g = PTAP_TO_NWELL
+        well_inner = (ox0 - g, oy0 - g, ox1 + g, oy1 + g)
+        well_outer = tuple(v + d * NWELL_RING for v, d in zip(well_inner, (-1, -1, 1, 1)))
+        Quad.frame(out, "nwell", well_inner, well_outer)
+        inset = NWELL_INSIDE_DNWELL
+        out.rect("dnwell", well_inner[0] - inset, well_inner[1] - inset, well_inner[2] + inset, well_inner[3] + inset)
+        out.rect("pwell", *well_inner)
+        margin = (NWELL_RING - TAP_WIDTH) / 2
+        ntap = GuardRing(name="nwell", inner=tuple(v + d * margin for v, d in zip(well_inner, (-1, -1, 1, 1))),
+                         tap="n", width=TAP_WIDTH, net="vdd", well=False)
+        out.add(ntap.layout())
+        outer_box = tuple(v + d * g for v, d in zip(well_outer, (-1, -1, 1, 1)))
+        out.add(GuardRing(name="outer", inner=outer_box, tap="p", width=TAP_WIDTH, net="vss").layout())
