@@ -1,6 +1,6 @@
 # Coemix
 PYTHON ?= python3
-CELLS = coemix_quad coemix_quad_small coemix_quad_rows4 coemix_res_rs_rg coemix_res_rf coemix_guard_ring coemix_core
+CELLS = coemix_quad coemix_quad_small coemix_quad_rows4 coemix_res_rs_rg coemix_res_rf coemix_guard_ring coemix_core coemix_pair_p coemix_pair_n_iso coemix_mirror_p coemix_mirror_n4
 CELLS_GDS = $(CELLS:%=build/gds/%.gds)
 FIT = build/extract/nfet_01v8_tt_27.json
 PARAMS = build/mixer_params.json

@@ -4,7 +4,7 @@ from collections.abc import Mapping
 from pathlib import Path
 
 from .blocks.mixer_core import MixerCore
-from .primitives import GuardRing, Quad, ResistorArray
+from .primitives import CurrentMirror, DiffPair, GuardRing, Quad, ResistorArray
 
 PARAMS = Path(__file__).resolve().parent.parent / "build" / "mixer_params.json"
 
@@ -47,6 +47,13 @@ def build(params):
         "coemix_res_rf": feedback,
         "coemix_guard_ring": GuardRing(name="coemix_guard_ring", inner=(0.0, 0.0, 10.0, 10.0), tap="p", net="vss"),
         "coemix_core": MixerCore(name="coemix_core", quad=quad, resistors=network),
+        "coemix_pair_p": DiffPair(name="coemix_pair_p", device="pfet_01v8_lvt", w=4.0, l=0.35, fingers=4, rows=1),
+        "coemix_pair_n_iso": DiffPair(name="coemix_pair_n_iso", device="nfet_01v8_lvt", w=4.0, l=0.5, fingers=4,
+                                      rows=2, isolated=True),
+        "coemix_mirror_p": CurrentMirror(name="coemix_mirror_p", device="pfet_01v8_lvt", w=4.0, l=0.5, fingers=4,
+                                         ratios=(1,)),
+        "coemix_mirror_n4": CurrentMirror(name="coemix_mirror_n4", device="nfet_01v8_lvt", w=4.0, l=0.5, fingers=2,
+                                          ratios=(4,)),
     }
 
 
