@@ -1,7 +1,8 @@
 # Cross-coupled MOS quad
+import math
 from dataclasses import dataclass
 
-from ..layout import Layout
+from ..layout import GRID, Layout
 from .base import Primitive, need_flag, need_integer, need_number
 from .guard_ring import GuardRing
 
@@ -22,6 +23,7 @@ DIFFUSION = 0.29
 CONTACT = 0.17
 STRIP = 0.40
 GATE_CONTACT = (0.22, 0.39)
+GATE_CONTACT_INSET = 0.1
 GATE_BUS = (0.14, 0.47)
 DUMMY_CONTACT = (0.72, 0.89)
 DUMMY_LI = (0.64, 0.97)
@@ -167,6 +169,7 @@ class Quad(Primitive):
         width = self.row_width()
         top = self.top_gate(row)
         half = CONTACT / 2
+        inset = self.gate_contact_inset()
         out.rect("ndiff", 0, 0, width, w)
 
         # source and drain columns: contact, li, mcon and a metal1 strip to the net's bus
@@ -191,17 +194,22 @@ class Quad(Primitive):
                 for sign, base in ((1, w), (-1, 0.0)):
                     cy = sorted((base + sign * DUMMY_CONTACT[0], base + sign * DUMMY_CONTACT[1]))
                     ly = sorted((base + sign * DUMMY_LI[0], base + sign * DUMMY_LI[1]))
-                    out.rect("pc", x0 + 0.1, cy[0], x1 - 0.1, cy[1])
+                    out.rect("pc", x0 + inset, cy[0], x1 - inset, cy[1])
                     out.rect("li", min(x0, outward), ly[0], max(x1, outward), ly[1])
                 continue
             gate = DEVICES[device][2]
             if gate == top:
                 out.rect("poly", x0, -0.13, x1, w + GATE_BUS[1])
-                out.rect("pc", x0 + 0.1, w + GATE_CONTACT[0], x1 - 0.1, w + GATE_CONTACT[1])
+                out.rect("pc", x0 + inset, w + GATE_CONTACT[0], x1 - inset, w + GATE_CONTACT[1])
             else:
                 out.rect("poly", x0, -GATE_BUS[1], x1, w + 0.13)
-                out.rect("pc", x0 + 0.1, -GATE_CONTACT[1], x1 - 0.1, -GATE_CONTACT[0])
+                out.rect("pc", x0 + inset, -GATE_CONTACT[1], x1 - inset, -GATE_CONTACT[0])
         return out, width
+
+    def gate_contact_inset(self):
+        """Gap between a gate's edge and its contact, narrowed on short gates so the contact keeps its 0.17 um."""
+        room = math.floor((self.l - CONTACT) / 2 / GRID + 1e-6) * GRID
+        return round(min(GATE_CONTACT_INSET, max(0.0, room)), 4)
 
     def bus_y(self, net, row):
         """Vertical extent of a row's bus for a net, relative to the diffusion.
