@@ -1,8 +1,9 @@
 # Interdigitated res_xhigh_po array
+import math
 from collections.abc import Sequence
 from dataclasses import dataclass, field
 
-from ..layout import Layout
+from ..layout import GRID, Layout
 from .base import Primitive, need_integer, need_mapping, need_name, need_number
 from .guard_ring import GuardRing
 
@@ -20,6 +21,12 @@ STUB = 0.4
 EDGE = 1.2
 RING_MARGIN = 0.8
 TAP_WIDTH = 0.41
+
+# Head contacts and pads, inset from the unit's sides where the width allows
+MCON = 0.17
+MCON_INSET = 0.12
+PAD_INSET = 0.06
+VIA1_PAD = 0.32
 
 
 @dataclass
@@ -145,6 +152,8 @@ class ResistorArray(Primitive):
         box = self.core_box()
         ring = GuardRing(name="ring", inner=box, tap="p", width=TAP_WIDTH, net="vss")
         heads = {"bottom": (0.0, HEAD), "top": (h - HEAD, h)}
+        mcon = inset(MCON_INSET, w, MCON)
+        pad = inset(PAD_INSET, w, VIA1_PAD)
 
         # units: heads with contacts, body, metal1 pads
         for unit in units:
@@ -153,13 +162,13 @@ class ResistorArray(Primitive):
             for y0, y1 in heads.values():
                 out.rect("li", x, y0, x + w, y1)
                 out.rect("xpc", x, y0, x + w, y1)
-                out.rect("mcon", x + 0.12, y0 + 0.3, x + w - 0.12, y1 - 0.3)
-                out.rect("m1", x + 0.06, y0 + 0.2, x + w - 0.06, y1 - 0.2)
+                out.rect("mcon", x + mcon, y0 + 0.3, x + w - mcon, y1 - 0.3)
+                out.rect("m1", x + pad, y0 + 0.2, x + w - pad, y1 - 0.2)
             if unit.dummy:
                 # tie both heads of a dummy to the ring on metal1
                 edge = box[0] - TAP_WIDTH / 2 if unit.slot == 0 else box[2] + TAP_WIDTH / 2
                 for y0, y1 in heads.values():
-                    out.rect("m1", min(x + 0.06, edge), y0 + 0.2, max(x + w - 0.06, edge), y1 - 0.2)
+                    out.rect("m1", min(x + pad, edge), y0 + 0.2, max(x + w - pad, edge), y1 - 0.2)
 
         # stubs from each head down or up to its resistor's track
         ends = {}
@@ -195,6 +204,12 @@ class ResistorArray(Primitive):
 
         out.add(ring.layout())
         return out
+
+
+def inset(usual, width, least):
+    """Inset from a unit's sides, narrowed on a narrow unit so the shape keeps its least width."""
+    room = math.floor((width - least) / 2 / GRID + 1e-6) * GRID
+    return round(min(usual, room), 4)
 
 
 def interleave(units):
