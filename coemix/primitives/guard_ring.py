@@ -10,6 +10,7 @@ CONTACT_GAP = 0.17
 TAP_LAYERS = {"p": ("psd", "psc"), "n": ("nsd", "nsc")}
 NWELL_OVER_TAP = 0.18
 NWELL_WIDTH = 0.84
+NWELL_SPACING = 1.27
 MINIMUM_WIDTH = 0.41
 MINIMUM_INNER = 1.0
 TOLERANCE = 1e-9
@@ -80,8 +81,12 @@ class GuardRing(Primitive):
         # n-tap rings sit in their own n-well unless the caller draws one
         if self.tap == "n" and self.well:
             g = max(NWELL_OVER_TAP, (NWELL_WIDTH - w) / 2 + 0.01)
-            for bx0, by0, bx1, by1 in sides:
-                out.rect("nwell", bx0 - g, by0 - g, bx1 + g, by1 + g)
+            if min(x1 - x0, y1 - y0) - 2 * g < NWELL_SPACING - TOLERANCE:
+                # fill a hole narrower than the n-well spacing, which the rule would refuse
+                out.rect("nwell", X0 - g, Y0 - g, X1 + g, Y1 + g)
+            else:
+                for bx0, by0, bx1, by1 in sides:
+                    out.rect("nwell", bx0 - g, by0 - g, bx1 + g, by1 + g)
 
         out.label(self.net, "m1", X0, Y0, X0 + w, Y0 + w)
         return out
