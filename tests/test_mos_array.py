@@ -200,6 +200,7 @@ INSIDE = [
     case(CurrentMirror(w=1.0, l=0.15, fingers=1, ratios=(2,)), "mirror-smallest"),
     case(CurrentMirror(device="pfet_01v8_lvt", l=0.35, ratios=[1, 1]), "mirror-pfet-list-ratios"),
     case(CurrentMirror(name="a"), "mirror-name"),
+    case(CurrentMirror(l=0.22, fingers=2, ratios=(1, 2), split_sources=True), "mirror-split-shortest"),
 ]
 
 
@@ -252,6 +253,7 @@ PAST = [
     case(CurrentMirror(fingers=1, ratios=(1,)), "mirror-two-odd-one-row"),
     case(CurrentMirror(fingers=1, ratios=(1, 2)), "mirror-two-odd-of-three"),
     case(CurrentMirror(fingers=3, ratios=(1,), rows=3), "mirror-two-odd-three-rows"),
+    case(CurrentMirror(l=0.215, fingers=2, ratios=(1, 2), split_sources=True), "mirror-split-metal1-too-close"),
 ]
 
 
@@ -273,6 +275,7 @@ def test_size_past_limits_is_refused(cell, view):
     (CurrentMirror(fingers=2, ratios=(1, 3), rows=4), ["CurrentMirror ref", "2 fingers", "4 rows"]),
     (CurrentMirror(fingers=1, ratios=(1, 2)), ["ref and out1", "even"]),
     (CurrentMirror(name="a b"), ["CurrentMirror name", "'a b'"]),
+    (CurrentMirror(l=0.215, ratios=(1, 2), split_sources=True), ["CurrentMirror l", "metal1", "0.22 um"]),
 ])
 def test_message_names_the_parameter(cell, words):
     message = refused(cell, "netlist")

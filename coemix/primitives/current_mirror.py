@@ -35,6 +35,7 @@ class CurrentMirror(MosArray):
         if len(odd) > 1 and self.rows % 2:
             raise ValueError(f"CurrentMirror rows with an odd number of fingers of {' and '.join(odd)} need an even "
                              f"number of rows, not {self.rows}, to put every centroid on the centre")
+        self.check_columns()
 
     def outputs(self):
         return [f"out{k + 1}" for k in range(len(self.ratios))]

@@ -1,10 +1,11 @@
 # MOS finger arrays
+import math
 from dataclasses import dataclass
 
 from ..layout import Layout
 from .base import Primitive, need_flag, need_integer, need_number
 from .guard_ring import GuardRing
-from .quad import (CONTACT, DIFFUSION, DUMMY_CONTACT, DUMMY_LI, GATE_BUS, NWELL_INSIDE_DNWELL,
+from .quad import (CONTACT, DIFFUSION, GATE_BUS, NWELL_INSIDE_DNWELL,
                    NWELL_RING, PTAP_TO_NWELL, RING_MARGIN, ROW_GAP, SPINE_OFFSET, SPINE_PITCH, SPINE_WIDTH, STRIP,
                    TAP_WIDTH, Finger, Quad)
 
@@ -27,15 +28,23 @@ KINDS = {
     "pfet_01v8_lvt": Kind("p", "pdiff", "pdc", "pfetlvt", 0.35),
 }
 
-# Bus tracks beside a row, counted outwards from the diffusion (um)
-TRACK = (1.1, 1.6)
+# Dummy gate contacts and their body li sit 0.3 um past the gate contacts' n-poly implant, so the two
+# implants never come close enough to merge into a sliver (npc.1); then the bus tracks (um)
+DUMMY_CONTACT = (0.92, 1.09)
+DUMMY_LI = (0.84, 1.17)
+TRACK = (1.3, 1.8)
 TRACK_PITCH = 0.8
 
 # Gate contacts clear the p-diffusion's implant by 0.235 um (licon.9), so they sit higher than the quad's
 GATE_CONTACT = (0.25, 0.42)
 
-# Poly past a gate contact on each side (um)
+# Poly past a gate contact on each side, and along the gate (um)
 POLY_OVER_CONTACT = 0.05
+POLY_PAST_CONTACT = 0.08
+
+# A column's metal1 strip keeps the metal1 spacing from its neighbour, and a via1 needs a pad of this size
+METAL1_SPACING = 0.14
+VIA1_PAD = (0.37, 0.40)
 
 # A pfet array's n-well reaches this far past its n-tap ring (um)
 NWELL_OVER_RING = 0.4
@@ -134,6 +143,20 @@ class MosArray(Primitive):
             raise ValueError(f"{owner} l of {self.l} um is under the {shortest:g} um that {self.device} needs")
         if self.isolated and self.kind.polarity == "p":
             raise ValueError(f"{owner} isolated applies to nfets only; a pfet array always has its own n-well")
+
+    def check_columns(self):
+        """Refuse a short pitch where two columns on different nets run their metal1 side by side."""
+        if self.strip() >= VIA1_PAD[0]:
+            return
+        owner = type(self).__name__
+        for row, slots in enumerate(self.arrangement()):
+            above, below = self.tracks(row)
+            nets = [slots[0].left] + [slot.right for slot in slots]
+            for first, second in zip(nets, nets[1:]):
+                if first != second and ({first, second} <= set(above) or {first, second} <= set(below)):
+                    shortest = VIA1_PAD[0] + METAL1_SPACING - DIFFUSION
+                    raise ValueError(f"{owner} l of {self.l} um leaves no room for the metal1 of {first} and "
+                                     f"{second} side by side; this arrangement needs l of at least {shortest:.2f} um")
 
     def arrangement(self):
         """Rows of slots; refuses with a ValueError a size that has no common-centroid arrangement."""
@@ -252,24 +275,30 @@ class MosArray(Primitive):
         out = Layout()
         kind = self.kind
         terminals = self.terminals()
-        w, s, p = self.w, DIFFUSION, self.pitch
+        w, l, s, p = self.w, self.l, DIFFUSION, self.pitch
         half = CONTACT / 2
         nets = [slots[0].left] + [slot.right for slot in slots]
         out.rect(kind.diffusion, 0, 0, self.row_width(slots), w)
 
         # source and drain columns: contact, li, mcon and a metal1 strip to the net's bus
+        strip = self.strip()
         for k, net in enumerate(nets):
             cx = k * p + s / 2
             out.rect("li", cx - half, 0.06, cx + half, w - 0.06)
             out.rect(kind.contact, cx - half, 0.14, cx + half, w - 0.14)
             out.rect("mcon", cx - half, 0.14, cx + half, w - 0.14)
             low, high = self.track_y(net, row)
-            if low > 0:
-                out.rect("m1", cx - STRIP / 2, 0.08, cx + STRIP / 2, high - 0.05)
-            else:
-                out.rect("m1", cx - STRIP / 2, low + 0.05, cx + STRIP / 2, w - 0.08)
+            y0, y1 = (0.08, high - 0.05) if low > 0 else (low + 0.05, w - 0.08)
+            out.rect("m1", cx - strip / 2, y0, cx + strip / 2, y1)
             middle = (low + high) / 2
             out.rect("via1", cx - 0.13, middle - 0.13, cx + 0.13, middle + 0.13)
+            if strip < VIA1_PAD[0]:
+                out.rect("m1", cx - VIA1_PAD[0] / 2, middle - VIA1_PAD[1] / 2, cx + VIA1_PAD[0] / 2,
+                         middle + VIA1_PAD[1] / 2)
+
+            # join the strips of neighbouring columns on one net
+            if k and nets[k - 1] == net:
+                out.rect("m1", cx - p, y0, cx, y1)
 
         # body li above and below the row, from ring to ring, for the dummy gates
         for base, sign in ((w, 1), (0.0, -1)):
@@ -277,34 +306,51 @@ class MosArray(Primitive):
 
         # gates: contacted on the side of their bus, dummies on both sides into the body li
         top, bottom = self.gates(row)
+        sides = []
         for i, slot in enumerate(slots):
             x0, x1 = i * p + s, (i + 1) * p
             if kind.gate:
                 out.rect(kind.gate, x0, 0, x1, w)
             if slot.device == DUMMY:
-                out.rect("poly", x0, -DUMMY_CONTACT[1] - 0.08, x1, w + DUMMY_CONTACT[1] + 0.08)
+                out.rect("poly", x0, -DUMMY_CONTACT[1] - POLY_PAST_CONTACT, x1, w + DUMMY_CONTACT[1] + POLY_PAST_CONTACT)
                 self.gate_contact(out, x0, x1, w + DUMMY_CONTACT[0], w + DUMMY_CONTACT[1])
                 self.gate_contact(out, x0, x1, -DUMMY_CONTACT[1], -DUMMY_CONTACT[0])
+                sides.append(None)
                 continue
             gate = terminals[slot.device][1]
             if gate == top:
-                out.rect("poly", x0, -0.13, x1, w + GATE_BUS[1])
-                self.gate_contact(out, x0, x1, w + GATE_CONTACT[0], w + GATE_CONTACT[1])
+                out.rect("poly", x0, -0.13, x1, w + GATE_CONTACT[1] + POLY_PAST_CONTACT)
+                contact = (w + GATE_CONTACT[0], w + GATE_CONTACT[1])
             elif gate == bottom:
-                out.rect("poly", x0, -GATE_BUS[1], x1, w + 0.13)
-                self.gate_contact(out, x0, x1, -GATE_CONTACT[1], -GATE_CONTACT[0])
+                out.rect("poly", x0, -GATE_CONTACT[1] - POLY_PAST_CONTACT, x1, w + 0.13)
+                contact = (-GATE_CONTACT[1], -GATE_CONTACT[0])
             else:
                 raise ValueError(f"{self.name} row {row} has no bus for gate {gate}")
+            self.gate_contact(out, x0, x1, *contact)
+            sides.append(contact)
+
+            # pads of neighbouring gates on one bus would sit closer than the poly spacing, so join them
+            if i and sides[i - 1] == contact and self.padded():
+                out.rect("poly", x0 - p + l / 2, contact[0] - POLY_PAST_CONTACT, x0 + l / 2,
+                         contact[1] + POLY_PAST_CONTACT)
+                out.rect("pc", x0 - p + l / 2, contact[0], x0 + l / 2, contact[1])
         return out
 
-    @staticmethod
-    def gate_contact(out, x0, x1, y0, y1):
+    def padded(self):
+        return self.l < CONTACT + 2 * POLY_OVER_CONTACT
+
+    def strip(self):
+        """Width of the metal1 strip of a column, narrowed on a short pitch to keep the metal1 spacing."""
+        room = math.floor((self.pitch - METAL1_SPACING) / 0.01 + 1e-6) * 0.01
+        return round(min(STRIP, room), 2)
+
+    def gate_contact(self, out, x0, x1, y0, y1):
         """A poly contact across a gate, on a poly pad where the gate is too short to hold it."""
         middle = (x0 + x1) / 2
         width = max(x1 - x0 - 2 * POLY_OVER_CONTACT, CONTACT)
-        if x1 - x0 < CONTACT + 2 * POLY_OVER_CONTACT:
+        if self.padded():
             pad = CONTACT / 2 + POLY_OVER_CONTACT
-            out.rect("poly", middle - pad, y0 - POLY_OVER_CONTACT, middle + pad, y1 + POLY_OVER_CONTACT)
+            out.rect("poly", middle - pad, y0 - POLY_PAST_CONTACT, middle + pad, y1 + POLY_PAST_CONTACT)
         out.rect("pc", middle - width / 2, y0, middle + width / 2, y1)
 
     def layout(self):
