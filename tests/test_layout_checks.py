@@ -670,3 +670,69 @@ def test_built_ring_cut_fails(built, tmp_path, layer, name):
     result = run_cli(path)
     assert result.returncode == 1
     assert f"FAIL guard_rings check: {name} over the tap ring" in result.stdout
+
+
+# Dummy rule: a finger whose gate reaches a tap
+
+def isolated_row(tied):
+    """Row A B B A with an isolation finger between d and s after it, and ends on the body."""
+    fingers = row("ABBA", first_dummy=False, last_dummy=False)
+    shifted = [replace(f, x0=f.x0 + PITCH, x1=f.x1 + PITCH) for f in fingers]
+    end = Finger(0.0, 0.0, 0.5, 2.0, "vss", "d", "x", 0, True)
+    isolation = Finger(5 * PITCH, 0.0, 5 * PITCH + 0.5, 2.0, "vss", "s", "d", 0, tied)
+    last = Finger(6 * PITCH, 0.0, 6 * PITCH + 0.5, 2.0, "vss", "s", "y", 0, True)
+    return [end] + shifted + [isolation, last]
+
+
+def test_tied_finger_is_a_dummy():
+    finger = Finger(0.0, 0.0, 0.5, 2.0, "vss", "a", "b", 0, True)
+    assert finger.dummy and not replace(finger, tied=False).dummy
+    assert Finger(0.0, 0.0, 0.5, 2.0, "vss", "a", "a", 0).dummy
+
+
+@pytest.mark.parametrize("tied, fails", [(True, False), (False, True)])
+def test_isolation_finger_counts_only_when_tied(tied, fails):
+    # untied, the isolation finger is a device of its own and pulls the array centre off A and B
+    fingers = isolated_row(tied)
+    violations = checks.check_common_centroid(fingers)
+    print(f"tied {tied}: {violations}")
+    assert bool(violations) == fails
+    assert checks.check_end_dummies(fingers) == []
+
+
+@pytest.mark.parametrize("end", [0, -1])
+def test_untied_end_finger_on_two_nets_is_not_a_dummy(end):
+    fingers = isolated_row(True)
+    fingers[end] = replace(fingers[end], tied=False)
+    violations = checks.check_end_dummies(fingers)
+    print(violations)
+    assert len(violations) == 1 and ("first" if end == 0 else "last") in violations[0].message
+
+
+@pytest.fixture(scope="session")
+def mirror_with_isolation(tmp_path_factory):
+    from coemix.build import draw, write_views
+    from coemix.primitives import CurrentMirror
+    out = tmp_path_factory.mktemp("mirror")
+    cell = CurrentMirror(name="mirror_isolation", fingers=1, ratios=(2,))
+    write_views({cell.name: cell}, out)
+    assert draw([cell.name], out) == []
+    return out / "gds" / f"{cell.name}.gds"
+
+
+def test_drawn_isolation_dummy_reaches_the_ring(mirror_with_isolation):
+    # out1 s ref between dummies: the one on ref/s is held off by its gate on vss
+    found = checks.extract(mirror_with_isolation)
+    print(*found.fingers, sep="\n")
+    assert len(found.fingers) == 7
+    assert [f.tied for f in found.fingers] == [True, False, True, False, True, False, True]
+    assert sum(f.dummy and f.source != f.drain for f in found.fingers) == 1
+    assert len(checks.devices_of(found.fingers)) == 2
+    result = run_cli(mirror_with_isolation)
+    assert result.returncode == 0 and result.stdout.count("PASS") == 3
+
+
+def test_quad_devices_are_not_tied(built):
+    fingers = checks.extract(built["coemix_quad_small"]).fingers
+    assert all(f.tied == (f.gate == "vss") for f in fingers)
+    assert all(f.source == f.drain for f in fingers if f.tied)

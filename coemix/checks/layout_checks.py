@@ -52,7 +52,7 @@ class LayoutError(Exception):
 
 @dataclass(frozen=True)
 class Finger:
-    """One poly finger over diffusion: gate bounds in um, its nets and its island."""
+    """One poly finger over diffusion: gate bounds in um, its nets, its island and whether its gate reaches a tap."""
     x0: float
     y0: float
     x1: float
@@ -61,10 +61,12 @@ class Finger:
     source: str
     drain: str
     island: int
+    tied: bool = False
 
     @property
     def dummy(self):
-        return self.source == self.drain
+        """Shorted, or held off with its gate on the body, as an isolation dummy between two nets is."""
+        return self.source == self.drain or self.tied
 
     @property
     def device(self):
@@ -549,8 +551,10 @@ def extract(path):
         box = shapes.bbox()
         island = next((i for i, polygon in enumerate(islands)
                        if polygon.bbox().overlaps(box) and not (db.Region(polygon) & shapes).is_empty()), -1)
+        gate = device.net_for_terminal(terminal["G"])
+        tied = bool(gate) and not l2n.shapes_of_net(gate, layers[TAP], True).is_empty()
         fingers.append(Finger(box.left * dbu, box.bottom * dbu, box.right * dbu, box.top * dbu,
-                              nets["G"], nets["S"], nets["D"], island))
+                              nets["G"], nets["S"], nets["D"], island, tied))
 
     taps = [p.to_dtype(dbu) for p in db.Region(top.begin_shapes_rec(layout.layer(*TAP))).merged().each()]
     tap = flat_region(layout, top, TAP)
