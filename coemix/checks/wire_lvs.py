@@ -8,6 +8,8 @@ from pathlib import Path
 
 from ..build import magic_rc
 from ..cells import REFERENCE
+from ..primitives import GuardRing
+from ..sweep import rings, sizes
 
 SCRIPT = """gds read {gds}
 if {{[cellname list exists {cell}] eq 0}} {{ puts "NO CELL {cell}"; quit -noprompt }}
@@ -50,16 +52,29 @@ def parse(text, cell):
     return ports, elements
 
 
-def nodes(ext):
-    """Names of the electrical nodes in a Magic .ext file."""
-    return [line.split('"')[1] for line in ext.splitlines() if line.startswith(("node ", "substrate "))]
+def nodes(ext, untapped=False):
+    """Names of the electrical nodes in a Magic .ext file, less the substrate if it may be untapped."""
+    names = []
+    for line in ext.splitlines():
+        if not line.startswith(("node ", "substrate ")):
+            continue
+        parts = line.split('"')
+        if len(parts) < 3 or not parts[1]:
+            raise WireLvsError(f"unparsed node line in the .ext file: {line}")
+
+        # Magic puts the substrate on no layer ("space") when nothing in the cell taps it, as under an n-tap ring
+        words = parts[2].split()
+        if untapped and line.startswith("substrate ") and len(words) > 4 and words[4] == "space":
+            continue
+        names.append(parts[1])
+    return names
 
 
-def compare(extracted, ext, expected_ports, cell):
+def compare(extracted, ext, expected_ports, cell, untapped=False):
     """Messages for every difference; an empty list is a match."""
     ports, elements = parse(extracted, cell)
     problems = []
-    extra = sorted(set(nodes(ext)) - set(expected_ports))
+    extra = sorted(set(nodes(ext, untapped)) - set(expected_ports))
     if extra:
         problems.append(f"nets that are no port: {' '.join(extra)}")
     if sorted(ports) != sorted(expected_ports):
@@ -89,25 +104,52 @@ def extract(gds, cell):
         return out.read_text(), ext.read_text()
 
 
+def check(cell, gds, ports, untapped=False):
+    """Print and return whether one cell's layout holds exactly its ports and no device."""
+    try:
+        problems = compare(*extract(gds, cell), ports, cell, untapped)
+    except (WireLvsError, subprocess.TimeoutExpired) as error:
+        print(f"FAIL {cell} wire_lvs: {error}", flush=True)
+        return False
+    for problem in problems:
+        print(f"FAIL {cell} wire_lvs: {problem}", flush=True)
+    if not problems:
+        print(f"PASS {cell} wire_lvs: ports {' '.join(ports)} and no devices", flush=True)
+    return not problems
+
+
+def n_tap(cell):
+    return isinstance(cell, GuardRing) and cell.tap == "n"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="LVS of a cell that holds only wiring")
-    parser.add_argument("cell")
-    parser.add_argument("--gds", type=Path)
+    parser.add_argument("cells", nargs="*", help="cells to check (with --sweep, default: every guard ring)")
+    parser.add_argument("--gds", type=Path, help="layout of the one cell named")
+    parser.add_argument("--sweep", action="store_true", help="take the cells of the size sweep, from build/sweep/gds")
     args = parser.parse_args(argv)
-    if args.cell not in REFERENCE:
-        parser.error(f"unknown cell {args.cell}")
-    gds = args.gds or Path("build/gds") / f"{args.cell}.gds"
-    try:
-        problems = compare(*extract(gds, args.cell), REFERENCE[args.cell].ports(), args.cell)
-    except (WireLvsError, subprocess.TimeoutExpired) as error:
-        print(f"FAIL {args.cell} wire_lvs: {error}")
-        return 1
-    for problem in problems:
-        print(f"FAIL {args.cell} wire_lvs: {problem}")
-    if problems:
-        return 1
-    print(f"PASS {args.cell} wire_lvs: ports {' '.join(REFERENCE[args.cell].ports())} and no devices")
-    return 0
+
+    # cells and their layouts: the reference cells, or the sweep's
+    if args.sweep:
+        cells, folder = sizes(), Path("build/sweep/gds")
+        names = args.cells or rings(cells)
+    else:
+        cells, folder = REFERENCE, Path("build/gds")
+        names = args.cells
+    if not names:
+        parser.error("name a cell")
+    if args.gds and len(names) != 1:
+        parser.error("--gds takes the layout of one cell")
+    unknown = [name for name in names if name not in cells]
+    if unknown:
+        parser.error(f"unknown cells: {' '.join(unknown)}")
+
+    # an n-tap ring leaves the substrate to the level above
+    passed = [check(name, args.gds or folder / f"{name}.gds", cells[name].ports(), n_tap(cells[name]))
+              for name in names]
+    if len(names) > 1:
+        print(f"wire_lvs: {sum(passed)} of {len(names)} cells match", flush=True)
+    return 0 if all(passed) else 1
 
 
 if __name__ == "__main__":
