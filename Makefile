@@ -65,3 +65,15 @@ check: all
 
 clean:
 	rm -rf build
+
+# Build every primitive over the sweep's sizes and judge each size; every step runs, and any failure fails.
+# The sweep has no bench, so signoff runs only its lock and drawn checks (drc, lvs, pex).
+SWEEP_JOBS ?= 3
+.PHONY: sweep
+sweep:
+	status=0; \
+	$(PYTHON) -m coemix.sweep --out build/sweep --jobs $(SWEEP_JOBS) || status=1; \
+	$(PYTHON) -m coemix.checks.layout_checks $$($(PYTHON) -m coemix.sweep --list | sed 's|.*|build/sweep/gds/&.gds|') || status=1; \
+	$(PYTHON) -m coemix.checks.wire_lvs --sweep || status=1; \
+	signoff run signoff/sweep.toml --only lock,drawn -j $(SWEEP_JOBS) --out build/sweep/signoff || status=1; \
+	exit $$status
