@@ -28,8 +28,8 @@ KINDS = {
     "pfet_01v8_lvt": Kind("p", "pdiff", "pdc", "pfetlvt", 0.35),
 }
 
-# Dummy gate contacts and their body li sit 0.3 um past the gate contacts' n-poly implant, so the two
-# implants never come close enough to merge into a sliver (npc.1); then the bus tracks (um)
+# Dummy gate contacts sit far enough past the gate contacts that the nitride cuts Magic draws around
+# both stay 0.3 um apart; closer, the two merge into a sliver that fails npc.1. Then the bus tracks (um)
 DUMMY_CONTACT = (0.92, 1.09)
 DUMMY_LI = (0.84, 1.17)
 TRACK = (1.3, 1.8)
@@ -312,7 +312,8 @@ class MosArray(Primitive):
             if kind.gate:
                 out.rect(kind.gate, x0, 0, x1, w)
             if slot.device == DUMMY:
-                out.rect("poly", x0, -DUMMY_CONTACT[1] - POLY_PAST_CONTACT, x1, w + DUMMY_CONTACT[1] + POLY_PAST_CONTACT)
+                reach = DUMMY_CONTACT[1] + POLY_PAST_CONTACT
+                out.rect("poly", x0, -reach, x1, w + reach)
                 self.gate_contact(out, x0, x1, w + DUMMY_CONTACT[0], w + DUMMY_CONTACT[1])
                 self.gate_contact(out, x0, x1, -DUMMY_CONTACT[1], -DUMMY_CONTACT[0])
                 sides.append(None)
