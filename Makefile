@@ -4,8 +4,9 @@ CELLS = coemix_quad coemix_quad_small coemix_quad_rows4 coemix_res_rs_rg coemix_
 CELLS_GDS = $(CELLS:%=build/gds/%.gds)
 FIT = build/extract/nfet_01v8_tt_27.json
 PARAMS = build/mixer_params.json
+SWEEP_JOBS ?= 3
 
-.PHONY: all params layouts surface worked-example model-table layout-check wire-lvs res-check test signoff check clean
+.PHONY: all params layouts surface worked-example model-table layout-check wire-lvs res-check sweep test signoff check clean
 
 all: layouts surface
 
@@ -50,6 +51,15 @@ res-check:
 	signoff extract signoff/primitives.toml coemix_res_rs_rg coemix_res_rf
 	$(PYTHON) -m coemix.checks.resistance
 
+# Build every primitive over the sweep's sizes and judge each size; every step runs, and any failure fails
+sweep:
+	status=0; \
+	$(PYTHON) -m coemix.sweep --out build/sweep --jobs $(SWEEP_JOBS) || status=1; \
+	$(PYTHON) -m coemix.checks.layout_checks $$($(PYTHON) -m coemix.sweep --list | sed 's|.*|build/sweep/gds/&.gds|') || status=1; \
+	$(PYTHON) -m coemix.checks.wire_lvs --sweep || status=1; \
+	signoff run signoff/sweep.toml -j $(SWEEP_JOBS) --out build/sweep/signoff || status=1; \
+	exit $$status
+
 test:
 	$(PYTHON) -m pytest -q
 
@@ -59,21 +69,9 @@ signoff:
 
 check: all
 	$(PYTHON) -m pytest -q
-	$(MAKE) layout-check wire-lvs res-check model-table worked-example
+	$(MAKE) layout-check wire-lvs res-check model-table worked-example sweep
 	signoff run signoff/primitives.toml
 	signoff run signoff/mixer.toml
 
 clean:
 	rm -rf build
-
-# Build every primitive over the sweep's sizes and judge each size; every step runs, and any failure fails.
-# The sweep has no bench, so signoff runs only its lock and drawn checks (drc, lvs, pex).
-SWEEP_JOBS ?= 3
-.PHONY: sweep
-sweep:
-	status=0; \
-	$(PYTHON) -m coemix.sweep --out build/sweep --jobs $(SWEEP_JOBS) || status=1; \
-	$(PYTHON) -m coemix.checks.layout_checks $$($(PYTHON) -m coemix.sweep --list | sed 's|.*|build/sweep/gds/&.gds|') || status=1; \
-	$(PYTHON) -m coemix.checks.wire_lvs --sweep || status=1; \
-	signoff run signoff/sweep.toml --only lock,drawn -j $(SWEEP_JOBS) --out build/sweep/signoff || status=1; \
-	exit $$status

@@ -7,14 +7,35 @@ Coemix is a Python library of SKY130 analog layout primitives and of the blocks 
 | cross-coupled MOS quad, common-centroid, with end dummies, optionally in an isolated p-well | built |
 | guard ring (p-tap, or n-tap in its own n-well) | built |
 | interdigitated res_xhigh_po array with end dummies | built |
-| differential pair, current mirror | not built |
+| differential pair, common-centroid, with end dummies, nfet, lvt nfet or lvt pfet, optionally in an isolated p-well | built |
+| current mirror, 1:N with one or more outputs, every centroid on the array centre, with end dummies, optionally with split sources | built |
+
+The pair and the mirror take their device as `nfet_01v8`, `nfet_01v8_lvt` or `pfet_01v8_lvt`. Their ports are listed below, and their pages in doc/ (The differential pair, The current mirror) give the placement and the limits of every parameter.
+
+| DiffPair port | Net |
+|---|---|
+| g1, g2 | gates of devices A and B |
+| d1, d2 | drains of A and B |
+| s | common source |
+| vss | body of an nfet pair that is not isolated, and the outer p-tap ring of every pair |
+| vbody | body of an isolated nfet pair (p-tap ring in its own p-well) or of a pfet pair (n-tap ring in its own n-well) |
+| vdd | n-tap ring around the isolated p-well (isolated nfet pairs only) |
+
+| CurrentMirror port | Net |
+|---|---|
+| ref | gate of every device and drain of the diode-connected reference |
+| out1, out2, ... | drains of the outputs, one for each entry of `ratios` |
+| s | common source, or sref, s1, s2, ... with `split_sources=True` |
+| vss, vbody, vdd | body ports, as for the pair |
+
+Ports come in the order of the tables, with the body ports last: vss for an nfet, vbody vdd vss for an isolated nfet, vbody vss for a pfet.
 
 ## Getting started
 
 After a fresh clone, these two commands build and test everything:
 
     make          # every netlist and layout from source, into build/
-    make check    # pytest, the geometric checks and every signoff run
+    make check    # pytest, the geometric checks, the size sweep and every signoff run
 
 You need Magic, netgen, ngspice and KLayout on the PATH, the sky130A kit under `$PDK_ROOT`, and Python 3.11 with the packages of `pyproject.toml` (`python3 -m pip install -e ".[test]"`). `.ci/run` installs the packages and runs both commands.
 
@@ -27,11 +48,15 @@ Coemix needs the `signoff` command. It judges DRC, LVS, extraction, the specific
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `SIGNOFF OPEN` has failures that are all listed in `signoff/pending`, each with its reason, and that list is printed at the end of every CI run. The files `signoff/*.limits.toml` are locked copies of the specification and are never edited.
 
+## Size sweep
+
+`make sweep` builds every primitive over a fixed list of sizes (coemix/sweep.py, 122 cells in build/sweep), from the smallest legal finger to the largest that the mixer uses, with every device type, odd and even fingers per row and one or several rows. It runs the geometric checks on every GDS, the wiring LVS on every guard ring and `signoff run signoff/sweep.toml`, which judges DRC, LVS and extraction of every size. `make check` runs it, so CI does too. Its run ends in SIGNOFF OPEN at best, because the sweep has no specification rows and signoff's spec check needs one; `signoff/pending` lists that item and the rings' LVS with their reasons.
+
 ## Layout
 
 | Path | Contents |
 |---|---|
-| coemix/primitives/ | the quad, the resistor array and the guard ring |
+| coemix/primitives/ | the quad, the resistor array, the guard ring, the differential pair and the current mirror, whose rows are drawn by mos_array.py |
 | coemix/blocks/ | the mixer core (quad with R_S and R_G) |
 | coemix/templates/ | Jinja2 SPICE templates and bench decks |
 | coemix/cells.py | the reference cells that `signoff/primitives.toml` judges, sized from `build/mixer_params.json` |
@@ -44,10 +69,11 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `
 | coemix/checks/resistance.py | the reference resistors against a hand calculation |
 | coemix/checks/layout_checks.py | common centroid, end dummies and ring closure on the GDS |
 | coemix/checks/wire_lvs.py | the LVS that stands in for signoff on a cell with no device |
+| coemix/sweep.py | the fixed list of sweep sizes, and the cell list of `signoff/sweep.toml` |
 | build/benches/ | ngspice decks that signoff runs, rendered by `make` from coemix/templates with the design point |
 | tests/ | pytest, with inputs in tests/cases and planted faults in tests/faults |
 | doc/ | user guide pages, reports and the design review table |
 
-`make` also runs the device fit and the sizing, which take about three minutes of ngspice runs, and `make check` runs the tests, the own checks (`layout-check`, `wire-lvs`, `res-check`, `model-table`, `worked-example`) and both sign-off configurations.
+`make` also runs the device fit and the sizing, which take about three minutes of ngspice runs, and `make check` runs the tests, the own checks (`layout-check`, `wire-lvs`, `res-check`, `model-table`, `worked-example`), the size sweep and both sign-off configurations.
 
 Note that the Python packages are the ones the specification names. KLayout's Python module comes from PyPI as `klayout`.
