@@ -69,7 +69,7 @@ What it draws
    * - psc or nsc, mcon
      - a 0.17 µm strip along the middle of each side, ending 0.17 µm short of the inner corners; Magic cuts the strips into contacts when it writes GDS
    * - nwell (n-tap with well only)
-     - each side grown by 0.18 µm, or more where that is needed to make the well 0.84 µm wide
+     - each side grown by 0.18 µm, or more where that is needed to make the well 0.84 µm wide; where the hole in the well would be narrower than the 1.27 µm n-well spacing, one solid n-well over the whole ring
 
 The SPICE view holds no device, so signoff's LVS cannot judge the bare ring. ``make wire-lvs`` stands in for it and requires that Magic extracts exactly the one port and nothing else.
 

@@ -672,6 +672,31 @@ def test_built_ring_cut_fails(built, tmp_path, layer, name):
     assert f"FAIL guard_rings check: {name} over the tap ring" in result.stdout
 
 
+
+@pytest.mark.xfail(strict=True, reason="listed miss coemix:case:ring_wide_gap: past the widest closing, "
+                                       "an empty ring reads as a bent strip")
+def test_empty_ring_with_wide_gap_fails():
+    taps = cut_ring((0.0, 0.0, 30.0, 30.0), start=5.0, length=12.0)
+    assert checks.check_guard_rings([], taps)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss coemix:case:ring_no_contacts: the check reads tap, li "
+                                       "and metal1 but never licon or mcon")
+def test_built_ring_without_contacts_fails(built, tmp_path):
+    # drop every licon and mcon of the reference ring, which leaves its tap floating
+    layout = db.Layout()
+    layout.read(str(built["coemix_guard_ring"]))
+    top = layout.top_cell()
+    top.flatten(-1, True)
+    for layer in (draw_cases.LICON, draw_cases.MCON):
+        top.shapes(layout.layer(*layer)).clear()
+    path = tmp_path / "guard_ring_no_contacts.gds"
+    layout.write(str(path))
+
+    result = run_cli(path)
+    assert result.returncode == 1
+
+
 # Dummy rule: a finger whose gate reaches a tap
 
 def isolated_row(tied):
