@@ -201,6 +201,9 @@ INSIDE = [
     case(CurrentMirror(device="pfet_01v8_lvt", l=0.35, ratios=[1, 1]), "mirror-pfet-list-ratios"),
     case(CurrentMirror(name="a"), "mirror-name"),
     case(CurrentMirror(l=0.22, fingers=2, ratios=(1, 2), split_sources=True), "mirror-split-shortest"),
+    case(DiffPair(w=22.76, l=1.0, fingers=12), "pair-widest-one-row"),
+    case(CurrentMirror(device="pfet_01v8_lvt", w=22.76, l=1.0, fingers=8, ratios=(2,)), "mirror-pfet-widest-one-row"),
+    case(DiffPair(device="nfet_01v8_lvt", w=10.0, l=2.0, fingers=12, rows=4), "pair-four-rows-with-tap-strips"),
 ]
 
 
@@ -254,6 +257,8 @@ PAST = [
     case(CurrentMirror(fingers=1, ratios=(1, 2)), "mirror-two-odd-of-three"),
     case(CurrentMirror(fingers=3, ratios=(1,), rows=3), "mirror-two-odd-three-rows"),
     case(CurrentMirror(l=0.215, fingers=2, ratios=(1, 2), split_sources=True), "mirror-split-metal1-too-close"),
+    case(DiffPair(w=22.765, l=1.0, fingers=12), "pair-w-too-far-from-the-ring"),
+    case(CurrentMirror(device="pfet_01v8_lvt", w=22.765, l=1.0, fingers=8, ratios=(2,)), "mirror-pfet-w-too-far"),
 ]
 
 
@@ -276,6 +281,7 @@ def test_size_past_limits_is_refused(cell, view):
     (CurrentMirror(fingers=1, ratios=(1, 2)), ["ref and out1", "even"]),
     (CurrentMirror(name="a b"), ["CurrentMirror name", "'a b'"]),
     (CurrentMirror(l=0.215, ratios=(1, 2), split_sources=True), ["CurrentMirror l", "metal1", "0.22 um"]),
+    (DiffPair(w=22.765, l=1.0, fingers=12), ["DiffPair w", "22.765", "14.503 um", "latch-up", "14.5 um"]),
 ])
 def test_message_names_the_parameter(cell, words):
     message = refused(cell, "netlist")

@@ -9,7 +9,7 @@ import pytest
 from coemix import sweep
 from coemix.checks import layout_checks, wire_lvs
 from coemix.primitives import CurrentMirror, DiffPair, GuardRing, Quad, ResistorArray
-from coemix.primitives.quad import GATE_CONTACT_INSET
+from coemix.primitives.quad import GATE_CONTACT_INSET, TAP_REACH, TAP_WIDTH, farthest, reach
 from coemix.primitives.resistor_array import MCON, VIA1_PAD
 from coemix.primitives.resistor_array import inset as unit_inset
 
@@ -137,6 +137,119 @@ def test_resistor_head_shapes_keep_their_width(width, mcon, pad):
     assert width - 2 * unit_inset(0.06, width, VIA1_PAD) >= VIA1_PAD - 1e-9
 
 
+@pytest.mark.parametrize("l, strip, padded", [(0.15, 0.30, True), (0.215, 0.36, True), (0.22, 0.37, True),
+                                             (0.245, 0.39, True), (0.25, 0.40, True), (0.265, 0.40, True),
+                                             (0.27, 0.40, False)])
+def test_short_quad_gates_narrow_their_strips_and_pad_their_contacts(l, strip, padded):
+    quad = Quad(w=1.5, l=l, fingers=4, rows=2, isolated=False)
+    rects = quad.layout().rects
+    contacts = [r for r in rects if r.layer == "pc"]
+    widths = sorted({round(r.x1 - r.x0, 4) for r in contacts})
+    pads = [r for r in rects if r.layer == "m1" and (round(r.x1 - r.x0, 4), round(r.y1 - r.y0, 4)) == (0.37, 0.40)]
+    print(f"l {l}: strip {quad.strip()}, padded {quad.padded()}, contact widths {widths}, {len(pads)} via pads")
+    assert quad.strip() == pytest.approx(strip) and quad.padded() == padded
+    assert quad.pitch - quad.strip() >= 0.14 - 1e-9
+    assert bool(pads) == (strip < 0.37)
+    assert min(widths) >= 0.17 - 1e-9
+    if padded:
+        # every gate's own contact is 0.17 um wide on the grid; wider ones join two gates on one bus
+        assert widths[0] == pytest.approx(0.17)
+        for contact in contacts:
+            assert abs(contact.x0 / 0.005 - round(contact.x0 / 0.005)) < 1e-6
+
+
+@pytest.mark.parametrize("l, joined", [(0.15, True), (0.215, True), (0.22, False)])
+def test_row_end_strips_join_where_their_via_pads_would_clash(l, joined):
+    quad = Quad(w=1.5, l=l, fingers=2, rows=1, isolated=False)
+    first, second = 0.145, quad.pitch + 0.145
+    cells, _ = quad.row_layout(0, (-10.0, 10.0))
+    bridges = [r for r in cells.rects if r.layer == "m1" and r.x0 <= first + 1e-6 and r.x1 >= second - 1e-6]
+    print(f"l {l}: {len(bridges)} metal1 bridges between the first two columns")
+    assert bool(bridges) == joined
+
+
+# Tap strips between rows
+
+def tap_rects(cell):
+    layer = "nsd" if getattr(cell, "device", "nfet").startswith("pfet") else "psd"
+    return [r for r in cell.layout().rects if r.layer == layer]
+
+
+@pytest.mark.parametrize("cell, strips", [
+    (Quad(w=11.18, fingers=12, rows=2, isolated=False), 0),
+    (Quad(w=11.185, fingers=12, rows=2, isolated=False), 1),
+    (Quad(w=11.0, fingers=12, rows=2), 0),
+    (Quad(w=5.5, l=0.65, fingers=12, rows=3), 2),
+    (DiffPair(w=10.98, l=1.1, fingers=12, rows=2, isolated=True), 0),
+    (DiffPair(w=10.985, l=1.1, fingers=12, rows=2, isolated=True), 1),
+    (CurrentMirror(device="pfet_01v8_lvt", w=10.18, l=1.0, fingers=12, ratios=(1, 2), rows=2, split_sources=True), 0),
+    (CurrentMirror(device="pfet_01v8_lvt", w=10.185, l=1.0, fingers=12, ratios=(1, 2), rows=2, split_sources=True), 1),
+    (DiffPair(device="nfet_01v8_lvt", w=10.0, l=2.0, fingers=12, rows=4), 3),
+], ids=["quad-at-reach", "quad-past-reach", "quad-mixer", "quad-three-rows", "pair-at-reach", "pair-past-reach",
+        "mirror-pfet-at-reach", "mirror-pfet-past-reach", "pair-four-rows"])
+def test_tap_strip_is_drawn_past_the_reach(cell, strips):
+    bare = cell.tap_distance([])
+    drawn = cell.tap_distance(cell.tap_strips())
+    print(f"{cell.w} um: {bare:.4f} um without strips, {len(cell.tap_strips())} strips, {drawn:.4f} um with them")
+    assert len(cell.tap_strips()) == strips
+    assert (bare > TAP_REACH + 1e-9) == bool(strips) and drawn <= TAP_REACH + 1e-9
+
+    # each strip runs from side to side of the inner ring, so it joins the ring at both ends
+    width = cell.row_width() if isinstance(cell, Quad) else cell.row_width(cell.arrangement()[0])
+    box = cell.core_box(width)
+    across = [r for r in tap_rects(cell) if r.x0 == pytest.approx(box[0]) and r.x1 == pytest.approx(box[2])
+              and r.y1 - r.y0 == pytest.approx(TAP_WIDTH)]
+    assert sorted(round((r.y0 + r.y1) / 2, 3) for r in across) == [round(y, 3) for y in cell.tap_strips()]
+
+
+def test_farthest_takes_the_worst_row_in_either_order():
+    box = (-5.0, -3.0, 15.0, 40.0)
+    near, far = (0.0, 2.0), (18.0, 20.0)
+    forward = farthest([near, far], 10.0, box, [])
+    backward = farthest([far, near], 10.0, box, [])
+    print(f"near row alone {farthest([near], 10.0, box, []):.3f} um, both {forward:.3f} um")
+    assert forward == backward == pytest.approx(farthest([far], 10.0, box, []))
+    assert farthest([near], 10.0, box, []) < forward
+    # the far row's worst point is its middle at 10.12 um from the side rings, nearer than the bottom ring
+    assert forward == pytest.approx(10.12)
+
+
+def test_reach_takes_the_worst_point_in_either_order():
+    contacts = [(-1.0, -0.5), (10.0, 10.5)]
+    assert reach(0.0, 8.0, contacts) == reach(0.0, 8.0, contacts[::-1]) == pytest.approx(5.25)
+    assert reach(0.0, 3.0, contacts) == pytest.approx(3.5)
+
+
+@pytest.mark.parametrize("call", [
+    lambda: farthest([], 10.0, (0.0, 0.0, 10.0, 10.0), []),
+    lambda: reach(0.0, 1.0, []),
+    lambda: farthest([(0.0, 1.0)], 10.0, (0.0, 0.0, 10.0), []),
+    lambda: farthest([(0.0, None)], 10.0, (0.0, 0.0, 10.0, 10.0), []),
+], ids=["no-rows", "no-contacts", "short-box", "garbled-row"])
+def test_reach_refuses_missing_or_garbled_input(call):
+    with pytest.raises((ValueError, TypeError)):
+        call()
+
+
+def test_ring_with_a_tap_strip_passes_the_ring_checks():
+    # the strip joins the ring on both sides, so the tap is one shape with two holes
+    quad = Quad(w=11.185, fingers=12, rows=2, isolated=False)
+    rects = quad.layout().rects
+    taps = [(r.x0, r.y0, r.x1, r.y1) for r in rects if r.layer == "psd"]
+    conductors = {name: [(r.x0, r.y0, r.x1, r.y1) for r in rects if r.layer == layer]
+                  for name, layer in (("li", "li"), ("metal1", "m1"))}
+    holes = [p.holes() for p in layout_checks.tap_region(taps).each()]
+    fingers = [layout_checks.Finger(1.0, y, 1.5, y + quad.w, "g", "s", "d", row)
+               for row, y in enumerate((0.0, quad.row_pitch()))]
+    print(f"tap shapes with {holes} holes")
+    assert holes == [2]
+    assert layout_checks.check_guard_rings(fingers, taps) == []
+    assert layout_checks.check_ring_conductors(taps, conductors) == []
+
+    # without its li the ring is still closed, but the check names the missing conductor
+    assert "has no li" in layout_checks.check_ring_conductors(taps, {"metal1": conductors["metal1"]})[0].message
+
+
 def wells(ring):
     return [r for r in ring.layout().rects if r.layer == "nwell"]
 
@@ -212,6 +325,18 @@ def test_unknown_sweep_cell_is_refused():
 
 
 # Drawn cells
+
+def test_short_gates_and_tap_strips_draw_and_pass(tmp_path):
+    names = ["sweep_quad_01", "sweep_quad_04", "sweep_pair_13"]
+    print(f"drawing {' '.join(names)}")
+    assert sweep.main(["--out", str(tmp_path), *names]) == 0
+    paths = [tmp_path / "gds" / f"{name}.gds" for name in names]
+    assert layout_checks.main([str(path) for path in paths]) == 0
+    found = layout_checks.extract(paths[-1])
+    holes = [p.holes() for p in layout_checks.tap_region(found.taps).each()]
+    print(f"sweep_pair_13 tap shapes with {holes} holes")
+    assert holes == [4]
+
 
 def test_small_cells_draw_and_pass(tmp_path):
     names = ["sweep_ring_02", "sweep_ring_23", "sweep_res_01"]

@@ -36,6 +36,7 @@ class CurrentMirror(MosArray):
             raise ValueError(f"CurrentMirror rows with an odd number of fingers of {' and '.join(odd)} need an even "
                              f"number of rows, not {self.rows}, to put every centroid on the centre")
         self.check_columns()
+        self.check_reach()
 
     def outputs(self):
         return [f"out{k + 1}" for k in range(len(self.ratios))]

@@ -28,6 +28,7 @@ class DiffPair(MosArray):
             raise ValueError(f"DiffPair rows of {per_row} fingers per device need an even number of rows, "
                              f"not {self.rows}, to put both centroids on the centre")
         self.check_columns()
+        self.check_reach()
 
     def signal_ports(self):
         return ["g1", "g2", "d1", "d2", "s"]

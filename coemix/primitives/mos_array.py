@@ -1,13 +1,13 @@
 # MOS finger arrays
-import math
 from dataclasses import dataclass
 
 from ..layout import Layout
 from .base import Primitive, need_flag, need_integer, need_number
-from .guard_ring import GuardRing
-from .quad import (CONTACT, DIFFUSION, GATE_BUS, NWELL_INSIDE_DNWELL,
-                   NWELL_RING, PTAP_TO_NWELL, RING_MARGIN, ROW_GAP, SPINE_OFFSET, SPINE_PITCH, SPINE_WIDTH, STRIP,
-                   TAP_WIDTH, Finger, Quad)
+from .guard_ring import TOLERANCE, GuardRing
+from .quad import (CONTACT, DIFFUSION, GATE_BUS, METAL1_SPACING, NWELL_INSIDE_DNWELL, NWELL_RING,
+                   POLY_OVER_CONTACT, POLY_PAST_CONTACT, PTAP_TO_NWELL, RING_MARGIN, ROW_GAP, SPINE_OFFSET,
+                   SPINE_PITCH, SPINE_WIDTH, TAP_REACH, TAP_WIDTH, VIA1_PAD, Finger, Quad, contact_centre, farthest,
+                   joined_contacts, padded_contact, strip_width, tap_strip)
 
 DUMMY = "dummy"
 
@@ -37,14 +37,6 @@ TRACK_PITCH = 0.8
 
 # Gate contacts clear the p-diffusion's implant by 0.235 um (licon.9), so they sit higher than the quad's
 GATE_CONTACT = (0.25, 0.42)
-
-# Poly past a gate contact on each side, and along the gate (um)
-POLY_OVER_CONTACT = 0.05
-POLY_PAST_CONTACT = 0.08
-
-# A column's metal1 strip keeps the metal1 spacing from its neighbour, and a via1 needs a pad of this size
-METAL1_SPACING = 0.14
-VIA1_PAD = (0.37, 0.40)
 
 # A pfet array's n-well reaches this far past its n-tap ring (um)
 NWELL_OVER_RING = 0.4
@@ -157,6 +149,14 @@ class MosArray(Primitive):
                     shortest = VIA1_PAD[0] + METAL1_SPACING - DIFFUSION
                     raise ValueError(f"{owner} l of {self.l} um leaves no room for the metal1 of {first} and "
                                      f"{second} side by side; this arrangement needs l of at least {shortest:.2f} um")
+
+    def check_reach(self):
+        """Refuse fingers so wide that some diffusion lies too far from a body tap even with tap strips."""
+        distance = self.tap_distance(self.tap_strips())
+        if distance > TAP_REACH + TOLERANCE:
+            raise ValueError(f"{type(self).__name__} w of {self.w} um leaves diffusion {distance:.3f} um from the "
+                             f"nearest body tap, over the {TAP_REACH:g} um kept for the latch-up rules even with tap "
+                             f"strips between the rows; use narrower fingers")
 
     def arrangement(self):
         """Rows of slots; refuses with a ValueError a size that has no common-centroid arrangement."""
@@ -271,11 +271,24 @@ class MosArray(Primitive):
                 max(right.values()) + SPINE_WIDTH / 2 + RING_MARGIN,
                 (self.rows - 1) * self.row_pitch() + self.w + above + RING_MARGIN)
 
+    def tap_distance(self, strips):
+        """Farthest any diffusion lies from a body tap contact, with tap strips at the given heights."""
+        width = self.row_width(self.arrangement()[0])
+        spans = [(row * self.row_pitch(), row * self.row_pitch() + self.w) for row in range(self.rows)]
+        return farthest(spans, width, self.core_box(width), strips)
+
+    def tap_strips(self):
+        """Heights of the body tap strips: one in the middle of every gap between rows, where any are needed."""
+        if self.tap_distance([]) <= TAP_REACH + TOLERANCE:
+            return []
+        above, _ = self.extents()
+        return [row * self.row_pitch() + self.w + above + ROW_GAP / 2 for row in range(self.rows - 1)]
+
     def row_layout(self, row, slots, ring_li):
         out = Layout()
         kind = self.kind
         terminals = self.terminals()
-        w, l, s, p = self.w, self.l, DIFFUSION, self.pitch
+        w, s, p = self.w, DIFFUSION, self.pitch
         half = CONTACT / 2
         nets = [slots[0].left] + [slot.right for slot in slots]
         out.rect(kind.diffusion, 0, 0, self.row_width(slots), w)
@@ -332,27 +345,21 @@ class MosArray(Primitive):
 
             # pads of neighbouring gates on one bus would sit closer than the poly spacing, so join them
             if i and sides[i - 1] == contact and self.padded():
-                out.rect("poly", x0 - p + l / 2, contact[0] - POLY_PAST_CONTACT, x0 + l / 2,
-                         contact[1] + POLY_PAST_CONTACT)
-                out.rect("pc", x0 - p + l / 2, contact[0], x0 + l / 2, contact[1])
+                joined_contacts(out, contact_centre(x0 - p, x1 - p), contact_centre(x0, x1), *contact)
         return out
 
     def padded(self):
         return self.l < CONTACT + 2 * POLY_OVER_CONTACT
 
     def strip(self):
-        """Width of the metal1 strip of a column, narrowed on a short pitch to keep the metal1 spacing."""
-        room = math.floor((self.pitch - METAL1_SPACING) / 0.01 + 1e-6) * 0.01
-        return round(min(STRIP, room), 2)
+        return strip_width(self.pitch)
 
     def gate_contact(self, out, x0, x1, y0, y1):
         """A poly contact across a gate, on a poly pad where the gate is too short to hold it."""
-        middle = (x0 + x1) / 2
-        width = max(x1 - x0 - 2 * POLY_OVER_CONTACT, CONTACT)
         if self.padded():
-            pad = CONTACT / 2 + POLY_OVER_CONTACT
-            out.rect("poly", middle - pad, y0 - POLY_PAST_CONTACT, middle + pad, y1 + POLY_PAST_CONTACT)
-        out.rect("pc", middle - width / 2, y0, middle + width / 2, y1)
+            padded_contact(out, x0, x1, y0, y1)
+            return
+        out.rect("pc", x0 + POLY_OVER_CONTACT, y0, x1 - POLY_OVER_CONTACT, y1)
 
     def layout(self):
         out = Layout()
@@ -393,6 +400,9 @@ class MosArray(Primitive):
             out.label(net, "m3", left[net] - SPINE_WIDTH / 2, y0, left[net] + SPINE_WIDTH / 2, y1)
 
         self.rings(out, box)
+        tap = "n" if self.kind.polarity == "p" else "p"
+        for y in self.tap_strips():
+            tap_strip(out, tap, box[0], box[2], y)
         return out
 
     def rings(self, out, box):

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from ..layout import GRID, Layout
 from .base import Primitive, need_flag, need_integer, need_number
-from .guard_ring import GuardRing
+from .guard_ring import CONTACT_GAP, TAP_LAYERS, TOLERANCE, GuardRing
 
 # Device terminals (drain, source) and gates, as in the mixer's Fig. 1
 DEVICES = {
@@ -36,12 +36,86 @@ SPINE_OFFSET = 1.5
 RING_MARGIN = 0.8
 TAP_WIDTH = 0.41
 
+# A column's metal1 strip keeps the metal1 spacing from its neighbour, and a via1 needs a pad of this size
+METAL1_SPACING = 0.14
+VIA1_PAD = (0.37, 0.40)
+
+# Poly past a gate contact on each side, and along the gate (um)
+POLY_OVER_CONTACT = 0.05
+POLY_PAST_CONTACT = 0.08
+
+# Diffusion must lie within 15 um of a tap contact (LU.2, LU.2.1, LU.3). Magic grows the contacts by
+# 14.915 um to check it, so a tap strip goes between the rows where any diffusion is farther than this
+TAP_REACH = 14.5
+
 # Isolated p-well: the n-well ring straddles the deep n-well edge
 NWELL_RING = 1.7
 NWELL_INSIDE_DNWELL = 1.2
 PTAP_TO_NWELL = 0.4
 
 SPINE_ORDER = ["lop", "lon", "cp", "cn", "vp", "vn"]
+
+
+def strip_width(pitch):
+    """Width of a column's metal1 strip, narrowed on a short pitch to keep the metal1 spacing."""
+    room = math.floor((pitch - METAL1_SPACING) / 0.01 + 1e-6) * 0.01
+    return round(min(STRIP, room), 2)
+
+
+def farthest(spans, width, box, strips):
+    """Largest distance in um from any point of the diffusion to the nearest tap contact.
+
+    The rows' diffusion covers the heights in spans, each from x = 0 to width. The contacts are those of
+    the ring around box and of the tap strips centred at the heights in strips. Magic grows the contacts
+    as squares, and every contact runs past the diffusion, so the distance is the one across the contact.
+    """
+    margin = (TAP_WIDTH - CONTACT) / 2
+    x0, y0, x1, y1 = box
+    across = [(y0 - TAP_WIDTH + margin, y0 - margin), (y1 + margin, y1 + TAP_WIDTH - margin)]
+    across += [(y - CONTACT / 2, y + CONTACT / 2) for y in strips]
+    along = [(x0 - TAP_WIDTH + margin, x0 - margin), (x1 + margin, x1 + TAP_WIDTH - margin)]
+    sideways = reach(0.0, width, along)
+    return max(min(sideways, reach(low, high, across)) for low, high in spans)
+
+
+def reach(low, high, contacts):
+    """Largest distance from a point between low and high to the nearest of the contacts (low, high)."""
+    edges = sorted(edge for contact in contacts for edge in contact)
+    points = [low, high] + [(a + b) / 2 for a, b in zip(edges, edges[1:]) if low < (a + b) / 2 < high]
+    return max(min(max(a - point, point - b, 0.0) for a, b in contacts) for point in points)
+
+
+def tap_strip(out, tap, x0, x1, y):
+    """A tap strip from x0 to x1, centred at y, with contacts, li and metal1; it joins rings it touches."""
+    diffusion, contact = TAP_LAYERS[tap]
+    for layer in (diffusion, "li", "m1"):
+        out.rect(layer, x0, y - TAP_WIDTH / 2, x1, y + TAP_WIDTH / 2)
+    for layer in (contact, "mcon"):
+        out.rect(layer, x0 + CONTACT_GAP, y - CONTACT / 2, x1 - CONTACT_GAP, y + CONTACT / 2)
+
+
+def contact_centre(x0, x1):
+    """Centre of a 0.17 um poly contact on a gate from x0 to x1, with both contact edges on the grid.
+
+    A gate of an odd number of grid steps has its centre between two grid points, so the contact sits half
+    a step to the left rather than shrink when Magic snaps it.
+    """
+    left = math.floor(((x0 + x1) / 2 - CONTACT / 2) / GRID + 1e-6) * GRID
+    return round(left + CONTACT / 2, 4)
+
+
+def padded_contact(out, x0, x1, y0, y1):
+    """A poly contact on a gate too short to hold it, on a poly pad."""
+    middle = contact_centre(x0, x1)
+    pad = CONTACT / 2 + POLY_OVER_CONTACT
+    out.rect("poly", middle - pad, y0 - POLY_PAST_CONTACT, middle + pad, y1 + POLY_PAST_CONTACT)
+    out.rect("pc", middle - CONTACT / 2, y0, middle + CONTACT / 2, y1)
+
+
+def joined_contacts(out, first, second, y0, y1):
+    """Poly and contact from the contact centred at first to the one at second, both on padded gates."""
+    out.rect("poly", first, y0 - POLY_PAST_CONTACT, second, y1 + POLY_PAST_CONTACT)
+    out.rect("pc", first, y0, second, y1)
 
 
 @dataclass
@@ -89,6 +163,11 @@ class Quad(Primitive):
             raise ValueError(f"Quad w of {self.w} um is under 1 um and leaves no room for the contacts")
         if self.l < 0.15:
             raise ValueError(f"Quad l of {self.l} um is under the kit's 0.15 um")
+        distance = self.tap_distance(self.tap_strips())
+        if distance > TAP_REACH + TOLERANCE:
+            raise ValueError(f"Quad w of {self.w} um leaves diffusion {distance:.3f} um from the nearest body tap, "
+                             f"over the {TAP_REACH:g} um kept for the latch-up rules even with tap strips between "
+                             f"the rows; use narrower fingers")
 
     @property
     def body(self):
@@ -123,6 +202,12 @@ class Quad(Primitive):
     def row_width(self):
         """Length of a row's diffusion, dummies included."""
         return len(self.row_devices()) * self.pitch + DIFFUSION
+
+    def padded(self):
+        return self.l < CONTACT + 2 * POLY_OVER_CONTACT
+
+    def strip(self):
+        return strip_width(self.pitch)
 
     def top_gate(self, row):
         return "lop" if row % 2 == 0 else "lon"
@@ -163,48 +248,74 @@ class Quad(Primitive):
 
     def row_layout(self, row, ring_li):
         out = Layout()
-        w, l, s, p = self.w, self.l, DIFFUSION, self.pitch
+        w, s, p = self.w, DIFFUSION, self.pitch
         devices = self.row_devices()
         nets = self.row_nets()
         width = self.row_width()
         top = self.top_gate(row)
         half = CONTACT / 2
-        inset = self.gate_contact_inset()
+        padded = self.padded()
         out.rect("ndiff", 0, 0, width, w)
 
         # source and drain columns: contact, li, mcon and a metal1 strip to the net's bus
+        strip = self.strip()
         for k, net in enumerate(nets):
             cx = k * p + s / 2
             out.rect("li", cx - half, 0.06, cx + half, w - 0.06)
             out.rect("ndc", cx - half, 0.14, cx + half, w - 0.14)
             out.rect("mcon", cx - half, 0.14, cx + half, w - 0.14)
             bus = self.bus_y(net, row)
-            if bus[0] > 0:
-                out.rect("m1", cx - STRIP / 2, 0.08, cx + STRIP / 2, bus[1] - 0.05)
-            else:
-                out.rect("m1", cx - STRIP / 2, bus[0] + 0.05, cx + STRIP / 2, w - 0.08)
-            out.rect("via1", cx - 0.13, (bus[0] + bus[1]) / 2 - 0.13, cx + 0.13, (bus[0] + bus[1]) / 2 + 0.13)
+            y0, y1 = (0.08, bus[1] - 0.05) if bus[0] > 0 else (bus[0] + 0.05, w - 0.08)
+            out.rect("m1", cx - strip / 2, y0, cx + strip / 2, y1)
+            middle = (bus[0] + bus[1]) / 2
+            out.rect("via1", cx - 0.13, middle - 0.13, cx + 0.13, middle + 0.13)
+            if strip < VIA1_PAD[0]:
+                out.rect("m1", cx - VIA1_PAD[0] / 2, middle - VIA1_PAD[1] / 2, cx + VIA1_PAD[0] / 2,
+                         middle + VIA1_PAD[1] / 2)
+
+                # join the strips of the row end's two columns, whose via pads would sit too close
+                if k and nets[k - 1] == net:
+                    out.rect("m1", cx - p, y0, cx, y1)
 
         # gates: contacted on the side of their bus, dummies on both sides
+        sides = []
         for i, device in enumerate(devices):
             x0, x1 = i * p + s, (i + 1) * p
             if device == "dummy":
                 out.rect("poly", x0, -DUMMY_CONTACT[1] - 0.08, x1, w + DUMMY_CONTACT[1] + 0.08)
                 outward = ring_li[0] if i == 0 else ring_li[1]
+                lx = (x0, x1)
+                if padded:
+                    lx = (contact_centre(x0, x1) - CONTACT / 2, contact_centre(x0, x1) + CONTACT / 2)
                 for sign, base in ((1, w), (-1, 0.0)):
                     cy = sorted((base + sign * DUMMY_CONTACT[0], base + sign * DUMMY_CONTACT[1]))
                     ly = sorted((base + sign * DUMMY_LI[0], base + sign * DUMMY_LI[1]))
-                    out.rect("pc", x0 + inset, cy[0], x1 - inset, cy[1])
-                    out.rect("li", min(x0, outward), ly[0], max(x1, outward), ly[1])
+                    self.gate_contact(out, x0, x1, *cy)
+                    out.rect("li", min(lx[0], outward), ly[0], max(lx[1], outward), ly[1])
+                sides.append(None)
                 continue
             gate = DEVICES[device][2]
             if gate == top:
                 out.rect("poly", x0, -0.13, x1, w + GATE_BUS[1])
-                out.rect("pc", x0 + inset, w + GATE_CONTACT[0], x1 - inset, w + GATE_CONTACT[1])
+                contact = (w + GATE_CONTACT[0], w + GATE_CONTACT[1])
             else:
                 out.rect("poly", x0, -GATE_BUS[1], x1, w + 0.13)
-                out.rect("pc", x0 + inset, -GATE_CONTACT[1], x1 - inset, -GATE_CONTACT[0])
+                contact = (-GATE_CONTACT[1], -GATE_CONTACT[0])
+            self.gate_contact(out, x0, x1, *contact)
+            sides.append(contact)
+
+            # pads of neighbouring gates on one bus would sit closer than the poly spacing, so join them
+            if i and padded and sides[i - 1] == contact:
+                joined_contacts(out, contact_centre(x0 - p, x1 - p), contact_centre(x0, x1), *contact)
         return out, width
+
+    def gate_contact(self, out, x0, x1, y0, y1):
+        """A poly contact across a gate, inset from its edges, or on a poly pad where the gate is too short."""
+        if self.padded():
+            padded_contact(out, x0, x1, y0, y1)
+            return
+        inset = self.gate_contact_inset()
+        out.rect("pc", x0 + inset, y0, x1 - inset, y1)
 
     def gate_contact_inset(self):
         """Gap between a gate's edge and its contact, narrowed on short gates so the contact keeps its 0.17 um."""
@@ -238,6 +349,18 @@ class Quad(Primitive):
         y0 = -FAR_BUS[1] - RING_MARGIN
         y1 = (self.rows - 1) * self.row_pitch() + self.w + FAR_BUS[1] + RING_MARGIN
         return (x0, y0, x1, y1)
+
+    def tap_distance(self, strips):
+        """Farthest any diffusion lies from a body tap contact, with tap strips at the given heights."""
+        width = self.row_width()
+        spans = [(row * self.row_pitch(), row * self.row_pitch() + self.w) for row in range(self.rows)]
+        return farthest(spans, width, self.core_box(width), strips)
+
+    def tap_strips(self):
+        """Heights of the body tap strips: one in the middle of every gap between rows, where any are needed."""
+        if self.tap_distance([]) <= TAP_REACH + TOLERANCE:
+            return []
+        return [row * self.row_pitch() + self.w + FAR_BUS[1] + ROW_GAP / 2 for row in range(self.rows - 1)]
 
     def layout(self):
         out = Layout()
@@ -273,9 +396,11 @@ class Quad(Primitive):
                 out.rect("m3", x - SPINE_WIDTH / 2, y0, x + SPINE_WIDTH / 2, y1)
             out.label(net, "m3", left[net] - SPINE_WIDTH / 2, y0, left[net] + SPINE_WIDTH / 2, y1)
 
-        # rings
+        # rings, and tap strips from side to side of the inner one
         inner = GuardRing(name="inner", inner=box, tap="p", width=TAP_WIDTH, net=self.body)
         out.add(inner.layout())
+        for y in self.tap_strips():
+            tap_strip(out, "p", box[0], box[2], y)
         if self.isolated:
             ox0, oy0, ox1, oy1 = inner.outer()
             g = PTAP_TO_NWELL
