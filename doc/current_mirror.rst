@@ -80,6 +80,8 @@ Parameters
 
 Anything outside these limits raises a ValueError that names the parameter, before any view is written. One more limit follows from the arrangement. Below l = 0.22 µm, two columns on different nets that both leave upwards, or both downwards, next to each other leave no room for their metal1 strips and via pads, so such an arrangement is refused with the length it needs. This happens with split sources and where isolation dummies stand between two drains.
 
+The mirror's short gates, wells, rings and tap strips between rows follow the rules of the differential pair. Gates shorter than 0.27 µm are contacted on poly pads, and where any diffusion would lie too far from a tap contact for the latch-up rules, a body tap strip joins the two sides of the inner ring between every two rows.
+
 Reference cells
 ---------------
 

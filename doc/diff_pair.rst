@@ -82,6 +82,8 @@ Anything outside these limits raises a ValueError that names the parameter, befo
 
 The wells and rings are those of the quad, as The quad and the guard ring describes them. A pfet pair sits in an n-well with an n-tap ring on vbody, and an outer p-tap ring on vss surrounds the n-well. An isolated nfet pair has a p-tap ring on vbody in its own p-well, an n-tap ring on vdd in the n-well that straddles the deep n-well edge, and the outer p-tap ring on vss. The lvt devices are drawn as Magic's nfetlvt and pfetlvt gate types, and the dummies take the same type, so no gate of the row stands next to one of another threshold.
 
+Where any diffusion would lie farther from a tap contact than the latch-up margin that The quad and the guard ring gives, a body tap strip is drawn between every two rows and joined to the inner ring on both sides. The strip is p-tap on the body net for nfets, inside the isolated p-well where there is one, and n-tap on vbody for pfets. A pair whose fingers are too wide for the strips to help is refused.
+
 Reference cells
 ---------------
 

@@ -52,6 +52,10 @@ You choose the cell with these parameters.
 
 An isolated quad has three rings: a p-tap ring inside the p-well (port vbody, the devices' body), an n-tap ring in an n-well that straddles the deep n-well edge (port vdd), and an outer p-tap ring on the substrate (port vss). A quad that is not isolated has one p-tap ring on vss, which is then its body.
 
+Gates shorter than 0.27 µm cannot hold a poly contact with the 0.05 µm of poly that the rules need around it, so each gate contact sits on a poly pad, and the pads of neighbouring gates on one bus are joined. Below l = 0.25 µm the metal1 strips of the source and drain columns are narrowed to keep 0.14 µm between neighbours. Below l = 0.22 µm each via1 gets a metal1 pad of its own, and the two columns at each row end, which are both on vp, share one strip. The quad is drawn this way down to the kit's 0.15 µm.
+
+The latch-up rules (LU.2, LU.2.1 and LU.3) require every diffusion to lie within 15 µm of a tap. Magic checks this by growing the tap contacts by 14.915 µm, so the generator keeps to 14.5 µm. It measures the distance from every row to the contacts of the inner ring, and where any diffusion lies farther, it draws a body tap strip in the middle of every gap between two rows. The strip has contacts, li and metal1 and runs from one side of the inner ring to the other, so the ring and its strips form one tap shape with a hole for each row. The ring check of ``make layout-check`` accepts such a shape. Fingers so wide that their middle is more than 14.5 µm from a tap even with the strips are refused, with the distance in the message. A quad in one row with 1.1 µm gates is refused above w = 22.36 µm.
+
 The guard ring is a closed ring of p-tap, or of n-tap in an n-well, around a given box, with contacts, li and metal1 on every side and its port labelled on metal1.
 
 Reference cells
