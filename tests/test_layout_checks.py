@@ -697,6 +697,20 @@ def test_built_ring_without_contacts_fails(built, tmp_path):
     assert result.returncode == 1
 
 
+
+@pytest.mark.xfail(strict=True, reason="listed miss coemix:case:ring_strip_cut: the conductor loop around "
+                                       "both holes stays closed, so a cut in the strip alone is not seen")
+def test_tap_strip_with_cut_conductors_fails():
+    # a tap strip across the ring at x = 5, with li and metal1 cut over its middle 2 um
+    strip = (5.0, INNER[1], 5.41, INNER[3])
+    middle = (INNER[1] + INNER[3]) / 2
+    pieces = [(5.0, INNER[1], 5.41, middle - 1.0), (5.0, middle + 1.0, 5.41, INNER[3])]
+    conductors = {name: cut_ring(INNER) + pieces for name in ("li", "metal1")}
+    violations = checks.check_ring_conductors(cut_ring(INNER) + [strip], conductors)
+    print(violations)
+    assert violations
+
+
 # Dummy rule: a finger whose gate reaches a tap
 
 def isolated_row(tied):
