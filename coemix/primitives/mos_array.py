@@ -220,16 +220,7 @@ class MosArray(Primitive):
                 else:
                     drain, gate, source = terminals[slot.device]
                 finger = Finger(len(fingers), row, slot.device, drain, gate, source, i * self.pitch + DIFFUSION)
-
-                # split each shared column between its two fingers
-                for column, side in ((i, slot.left), (i + 1, slot.right)):
-                    shared = 2 if 0 < column < count else 1
-                    area = DIFFUSION * self.w / shared
-                    perimeter = 2 * DIFFUSION / shared + (self.w if shared == 1 else 0.0)
-                    if side == drain and not finger.area_d:
-                        finger.area_d, finger.perimeter_d = area, perimeter
-                    else:
-                        finger.area_s, finger.perimeter_s = area, perimeter
+                finger.take_columns(self.w, i, count, slot.left, slot.right)
                 fingers.append(finger)
         return fingers
 

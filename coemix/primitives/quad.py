@@ -136,6 +136,17 @@ class Finger:
     def dummy(self):
         return self.device == "dummy"
 
+    def take_columns(self, w, column, count, left, right):
+        """Give the finger its share of the diffusion columns on its left and right, of a row of count fingers."""
+        for index, net in ((column, left), (column + 1, right)):
+            shared = 2 if 0 < index < count else 1
+            area = DIFFUSION * w / shared
+            perimeter = 2 * DIFFUSION / shared + (w if shared == 1 else 0.0)
+            if net == self.drain and not self.area_d:
+                self.area_d, self.perimeter_d = area, perimeter
+            else:
+                self.area_s, self.perimeter_s = area, perimeter
+
 
 @dataclass
 class Quad(Primitive):
@@ -227,16 +238,7 @@ class Quad(Primitive):
                 else:
                     drain, source, gate = DEVICES[device]
                 finger = Finger(len(fingers), row, device, drain, gate, source, i * self.pitch + DIFFUSION)
-
-                # split each shared column between its two fingers
-                for column, side in ((i, left), (i + 1, right)):
-                    shared = 2 if 0 < column < count else 1
-                    area = DIFFUSION * self.w / shared
-                    perimeter = 2 * DIFFUSION / shared + (self.w if shared == 1 else 0.0)
-                    if side == drain and not finger.area_d:
-                        finger.area_d, finger.perimeter_d = area, perimeter
-                    else:
-                        finger.area_s, finger.perimeter_s = area, perimeter
+                finger.take_columns(self.w, i, count, left, right)
                 fingers.append(finger)
         return fingers
 
