@@ -6,8 +6,8 @@ from .base import Primitive, need_flag, need_integer, need_number
 from .guard_ring import TOLERANCE, GuardRing
 from .quad import (CONTACT, DIFFUSION, GATE_BUS, METAL1_SPACING, NWELL_INSIDE_DNWELL, NWELL_RING,
                    POLY_OVER_CONTACT, POLY_PAST_CONTACT, PTAP_TO_NWELL, RING_MARGIN, ROW_GAP, SPINE_OFFSET,
-                   SPINE_PITCH, SPINE_WIDTH, TAP_REACH, TAP_WIDTH, VIA1_PAD, Finger, Quad, contact_centre, farthest,
-                   joined_contacts, padded_contact, strip_width, tap_strip)
+                   SPINE_PITCH, SPINE_WIDTH, TAP_REACH, TAP_WIDTH, VIA1_PAD, Finger, Quad, contact_centre,
+                   contact_columns, farthest, joined_contacts, padded_contact, strip_width, tap_strip)
 
 DUMMY = "dummy"
 
@@ -280,29 +280,11 @@ class MosArray(Primitive):
         kind = self.kind
         terminals = self.terminals()
         w, s, p = self.w, DIFFUSION, self.pitch
-        half = CONTACT / 2
         nets = [slots[0].left] + [slot.right for slot in slots]
         out.rect(kind.diffusion, 0, 0, self.row_width(slots), w)
 
-        # source and drain columns: contact, li, mcon and a metal1 strip to the net's bus
-        strip = self.strip()
-        for k, net in enumerate(nets):
-            cx = k * p + s / 2
-            out.rect("li", cx - half, 0.06, cx + half, w - 0.06)
-            out.rect(kind.contact, cx - half, 0.14, cx + half, w - 0.14)
-            out.rect("mcon", cx - half, 0.14, cx + half, w - 0.14)
-            low, high = self.track_y(net, row)
-            y0, y1 = (0.08, high - 0.05) if low > 0 else (low + 0.05, w - 0.08)
-            out.rect("m1", cx - strip / 2, y0, cx + strip / 2, y1)
-            middle = (low + high) / 2
-            out.rect("via1", cx - 0.13, middle - 0.13, cx + 0.13, middle + 0.13)
-            if strip < VIA1_PAD[0]:
-                out.rect("m1", cx - VIA1_PAD[0] / 2, middle - VIA1_PAD[1] / 2, cx + VIA1_PAD[0] / 2,
-                         middle + VIA1_PAD[1] / 2)
-
-            # join the strips of neighbouring columns on one net
-            if k and nets[k - 1] == net:
-                out.rect("m1", cx - p, y0, cx, y1)
+        # source and drain columns, with the strips of neighbouring columns on one net joined
+        contact_columns(out, nets, p, w, kind.contact, lambda net: self.track_y(net, row), join_all=True)
 
         # body li above and below the row, from ring to ring, for the dummy gates
         for base, sign in ((w, 1), (0.0, -1)):

@@ -62,6 +62,31 @@ def strip_width(pitch):
     return round(min(STRIP, room), 2)
 
 
+def contact_columns(out, nets, pitch, w, contact, bus_of, join_all):
+    """Contact, li, mcon and a metal1 strip to its bus for every diffusion column of a row.
+
+    Neighbouring strips on one net are joined always with join_all, otherwise only where their via pads
+    would sit too close.
+    """
+    strip = strip_width(pitch)
+    half = CONTACT / 2
+    for k, net in enumerate(nets):
+        cx = k * pitch + DIFFUSION / 2
+        out.rect("li", cx - half, 0.06, cx + half, w - 0.06)
+        out.rect(contact, cx - half, 0.14, cx + half, w - 0.14)
+        out.rect("mcon", cx - half, 0.14, cx + half, w - 0.14)
+        low, high = bus_of(net)
+        y0, y1 = (0.08, high - 0.05) if low > 0 else (low + 0.05, w - 0.08)
+        out.rect("m1", cx - strip / 2, y0, cx + strip / 2, y1)
+        middle = (low + high) / 2
+        out.rect("via1", cx - 0.13, middle - 0.13, cx + 0.13, middle + 0.13)
+        if strip < VIA1_PAD[0]:
+            out.rect("m1", cx - VIA1_PAD[0] / 2, middle - VIA1_PAD[1] / 2, cx + VIA1_PAD[0] / 2,
+                     middle + VIA1_PAD[1] / 2)
+        if k and nets[k - 1] == net and (join_all or strip < VIA1_PAD[0]):
+            out.rect("m1", cx - pitch, y0, cx, y1)
+
+
 def farthest(spans, width, box, strips):
     """Largest distance in um from any point of the diffusion to the nearest tap contact.
 
@@ -255,29 +280,11 @@ class Quad(Primitive):
         nets = self.row_nets()
         width = self.row_width()
         top = self.top_gate(row)
-        half = CONTACT / 2
         padded = self.padded()
         out.rect("ndiff", 0, 0, width, w)
 
-        # source and drain columns: contact, li, mcon and a metal1 strip to the net's bus
-        strip = self.strip()
-        for k, net in enumerate(nets):
-            cx = k * p + s / 2
-            out.rect("li", cx - half, 0.06, cx + half, w - 0.06)
-            out.rect("ndc", cx - half, 0.14, cx + half, w - 0.14)
-            out.rect("mcon", cx - half, 0.14, cx + half, w - 0.14)
-            bus = self.bus_y(net, row)
-            y0, y1 = (0.08, bus[1] - 0.05) if bus[0] > 0 else (bus[0] + 0.05, w - 0.08)
-            out.rect("m1", cx - strip / 2, y0, cx + strip / 2, y1)
-            middle = (bus[0] + bus[1]) / 2
-            out.rect("via1", cx - 0.13, middle - 0.13, cx + 0.13, middle + 0.13)
-            if strip < VIA1_PAD[0]:
-                out.rect("m1", cx - VIA1_PAD[0] / 2, middle - VIA1_PAD[1] / 2, cx + VIA1_PAD[0] / 2,
-                         middle + VIA1_PAD[1] / 2)
-
-                # join the strips of the row end's two columns, whose via pads would sit too close
-                if k and nets[k - 1] == net:
-                    out.rect("m1", cx - p, y0, cx, y1)
+        # source and drain columns, with the row end's two vp strips joined where their via pads would sit too close
+        contact_columns(out, nets, p, w, "ndc", lambda net: self.bus_y(net, row), join_all=False)
 
         # gates: contacted on the side of their bus, dummies on both sides
         sides = []
