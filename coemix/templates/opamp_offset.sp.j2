@@ -1,0 +1,20 @@
+* op-amp output offset, one mismatch sample
+{% import "opamp_parts.sp.j2" as parts %}
+{{ parts.kit(header, temp, vdd) }}
+.include {{ opamp }}
+.include {{ rf }}
+{{ parts.bias(unit, unit_length, bias_units, bias_volts) }}
+xoa vp vn outp outn ibias vdd vss {{ cell }}
+{{ parts.feedback("", "outp", "outn", "vp", "vn", cf) }}
+iqp vp 0 {{ iq }}
+iqn vn 0 {{ iq }}
+
+.control
+set num_threads=1
+op
+print v(outp) v(outn) v(vp) v(vn)
+{% for device in sources %}
+print @m.xoa.x{{ device.name }}_{{ device.finger }}.msky130_fd_pr__{{ device.model }}[id]
+{% endfor %}
+.endc
+.end
