@@ -22,6 +22,7 @@ WAVEFORM = CASES / "quad_cm_waveform.csv"
 CORE_PARTS = ("coemix_quad", "coemix_res_rs_rg", "coemix_core")
 TIMEOUT = 900
 BOLTZMANN = 8.617333e-5
+UNIT_OHMS = 1e4
 
 # Planned reference current: 0.3 V across 30 units, about 1 uA at tt
 BIAS_UNITS = 30
@@ -166,11 +167,11 @@ def broken(netlist, name, device, net, exposed):
     return "\n".join(lines) + "\n"
 
 
-def common(point, folder, seed=None):
+def common(point, folder, seed=None, opamp=None):
     return dict(header=header(point, seed=seed), temp=f"{point.temp:g}", vdd=f"{point.vdd:g}",
                 vcm=point.vdd / 2, lo=LO, vbody=point.vbody, cell=CELL, unit=UNIT, unit_length=UNIT_LENGTH,
                 bias_units=BIAS_UNITS, bias_volts=BIAS_VOLTS, cf=CF_SIDE, iq=f"{QUAD_MEAN:g}",
-                opamp=write_opamp(folder), rf=built("coemix_res_rf"))
+                opamp=write_opamp(folder, opamp), rf=built("coemix_res_rf"), dump="")
 
 
 def render(folder, template, values):
@@ -477,10 +478,10 @@ def source_fingers(opamp=None):
     return out
 
 
-def offset_sample(point, runs, seed):
+def offset_sample(point, runs, seed, opamp=None):
     folder = Path(tempfile.mkdtemp(prefix=f"offset_{point.name}_{seed}_", dir=runs))
-    fingers = source_fingers()
-    deck = render(folder, "opamp_offset.sp.j2", dict(common(point, folder, seed=seed), sources=fingers))
+    fingers = source_fingers(opamp)
+    deck = render(folder, "opamp_offset.sp.j2", dict(common(point, folder, seed=seed, opamp=opamp), sources=fingers))
     probes = [f"@m.xoa.x{f['name']}_{f['finger']}.msky130_fd_pr__{f['model']}[id]" for f in fingers]
     found = values(run_deck(folder, deck), ["v(outp)", "v(outn)", "v(vp)", "v(vn)"] + probes)
     currents = {}
@@ -519,6 +520,100 @@ def print_offset(point, samples):
     print(f"{point.name},{len(samples)},{mean:.2f},{sigma:.2f},{source_mean:.2f},{source_sigma:.2f},{OFFSET_MV:g},"
           f"{'met' if met else 'missed'}")
     return met
+
+
+# Cross-checks at tt
+
+def check_loop(point, runs):
+    """Closed-loop bandwidth predicted from the broken loop's T and the measured R_F and C_F, against the closed-loop run."""
+    folder = Path(tempfile.mkdtemp(prefix=f"check_loop_{point.name}_", dir=runs))
+    values_ = dict(common(point, folder), core=[built(name) for name in CORE_PARTS], vref=f"{0.45 * point.vdd:.4g}",
+                   dump="loop.txt")
+    deck = render(folder, "opamp_loop.sp.j2", values_)
+    log = run_deck(folder, deck)
+    found = values(log, LOOP_NAMES + ("i(vrma)",))
+    data = spice.read_table(folder / "loop.txt", 9, raises=BenchError)
+    frequency = data[:, 0]
+    loop = data[:, 1] + 1j * data[:, 3]
+    capacitance = float(np.median(data[:, 7]))
+    resistance = 0.03 / abs(found["i(vrma)"])
+    feedback = resistance / (1 + 2j * np.pi * frequency * resistance * capacitance)
+    predicted = np.abs(feedback * loop / (1 + loop))
+    return dict(measured_mhz=found["bw_hz"] / 1e6, predicted_mhz=bandwidth(frequency, predicted) / 1e6,
+                rf_kohm=resistance / 1e3, cf_ff=capacitance * 1e15)
+
+
+def bandwidth(frequency, magnitude):
+    """The first frequency where magnitude falls 3 dB under its value at the lowest frequency."""
+    level = magnitude[0] / 10 ** (3 / 20)
+    below = np.nonzero(magnitude < level)[0]
+    if not len(below) or below[0] == 0:
+        raise BenchError("the response never falls 3 dB inside the sweep")
+    k = below[0]
+    fraction = (magnitude[k - 1] - level) / (magnitude[k - 1] - magnitude[k])
+    return float(np.exp(np.log(frequency[k - 1]) + fraction * (np.log(frequency[k]) - np.log(frequency[k - 1]))))
+
+
+def planted_source(delta=0.01):
+    """The op-amp with msa made wider by delta, as a copy of the design's device list."""
+    mos = [(name, kind, d, g, s, b, w * (1 + delta) if name == "msa" else w, l)
+           for name, kind, d, g, s, b, w, l in OpAmp().mos]
+    return OpAmp(mos=mos)
+
+
+def check_offset(point, runs, delta=0.01):
+    """Output shift from msa made 1 % wider, against the hand value through its degeneration and R_F."""
+    plain = offset_sample(point, runs, None)
+    planted = offset_sample(point, runs, None, planted_source(delta))
+    summary, table = op_point(point, runs)
+    source = next(row for row in table if row["name"] == "msa")
+    transconductance = source["current"] / (1.4 * BOLTZMANN * (273.15 + point.temp))
+    degeneration = 2 * UNIT_OHMS
+    hand = source["current"] * delta / (1 + transconductance * degeneration) * plain["feedback_kohm"] * 1e3
+    return dict(output_mv=planted["offset_mv"] - plain["offset_mv"],
+                sources_mv=planted["sources_mv"] - plain["sources_mv"], hand_mv=hand * 1e3)
+
+
+def check_two_tone(point, runs):
+    full = two_tone(point, runs, 1.0)
+    half = two_tone(point, runs, 0.5)
+    return dict(full_db=full["products_db"], half_db=half["products_db"],
+                slope_db=half["products_db"] - full["products_db"])
+
+
+def check_supply(point, runs):
+    """Mean supply current under the quad's waveform against the quiescent current plus the waveform's mean."""
+    summary, table = op_point(point, runs)
+    data = read_waveform()
+    mean = (np.trapezoid(data[:, 1], data[:, 0]) + np.trapezoid(data[:, 2], data[:, 0])) / data[-1, 0]
+    load = cm_load(point, runs)
+    return dict(measured_ua=load["supply_ua"], hand_ua=summary["opamp_ua"] + mean * 1e6)
+
+
+def run_checks(point, runs):
+    results = []
+    loop = check_loop(point, runs)
+    results.append(("loop bandwidth (MHz), predicted from T and R_F C_F", loop["measured_mhz"], loop["predicted_mhz"],
+                    0.2))
+    offset = check_offset(point, runs)
+    results.append(("output shift from msa 1 % wider (mV), against the hand value", offset["output_mv"],
+                    offset["hand_mv"], 0.3))
+    results.append(("sources' share of that shift (mV), against the output shift", offset["sources_mv"],
+                    offset["output_mv"], 0.2))
+    tones = check_two_tone(point, runs)
+    results.append(("products fall against the tones for half the tones (dB), against 12.04 dB of a third-order product",
+                    tones["slope_db"], 40 * math.log10(2), 0.25))
+    supply = check_supply(point, runs)
+    results.append(("supply current under the waveform (uA), against quiescent plus mean load", supply["measured_ua"],
+                    supply["hand_ua"], 0.05))
+    print("check,measured,reference,tolerance,result")
+    failed = 0
+    for name, measured, reference, tolerance in results:
+        good = abs(measured - reference) <= tolerance * abs(reference)
+        failed += not good
+        print(f"{name},{measured:.3f},{reference:.3f},{tolerance:.0%},{'agrees' if good else 'DIFFERS'}")
+    print(f"R_F {loop['rf_kohm']:.1f} kOhm and C_F {loop['cf_ff']:.1f} fF as measured")
+    return failed
 
 
 # Waveform of the quad
@@ -597,7 +692,7 @@ def run_points(function, points, jobs, runs):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the op-amp's own benches")
-    parser.add_argument("bench", choices=sorted(BENCHES) + ["offset", "waveform"])
+    parser.add_argument("bench", choices=sorted(BENCHES) + ["offset", "waveform", "check"])
     parser.add_argument("--point", nargs="+", choices=list(POINTS), default=list(POINTS))
     parser.add_argument("--samples", type=int, default=SAMPLES)
     parser.add_argument("--scale", type=float, default=1.0, help="tone amplitude over the wanted level")
@@ -614,6 +709,8 @@ def main(argv=None):
         if args.bench == "waveform":
             make_waveform(runs)
             return 0
+        if args.bench == "check":
+            return 1 if run_checks(points[0], runs) else 0
         if args.bench == "offset":
             point = points[0]
             with ThreadPoolExecutor(max_workers=args.jobs) as pool:

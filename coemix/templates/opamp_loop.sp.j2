@@ -39,6 +39,14 @@ iwn wn 0 dc 0 ac -0.5
 clwp wop 0 1p
 clwn won 0 1p
 
+{% if dump %}
+* standalone R_F and C_F, measured for the cross-check
+xrfm rma 0 rmb 0 vss coemix_res_rf
+vrma rma 0 dc 0.03
+vrmb rmb 0 dc 0 ac 0
+XCFm cfm 0 sky130_fd_pr__cap_mim_m3_1 w={{ cf }} l={{ cf }}
+vcfm cfm 0 dc 0 ac 1
+{% endif %}
 .control
 set num_threads=1
 ac dec 50 1k 300meg
@@ -54,5 +62,11 @@ meas ac zpk_db max z
 let zn = z - z0_db
 meas ac bw_hz when zn=-3 fall=1
 print t0_db fu_hz phase_deg z0_db zpk_db bw_hz
+{% if dump %}
+let ci = imag(-i(vcfm)) / (2 * pi * frequency)
+wrdata {{ dump }} real(t) imag(t) mag(v(wop) - v(won)) ci
+op
+print i(vrma)
+{% endif %}
 .endc
 .end
