@@ -193,10 +193,11 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 def values(log, names):
-    """The named values that ngspice printed as 'name = number', each exactly once."""
+    """The first value that ngspice printed for each name as 'name = number' on one line."""
     found = {}
     for name in names:
-        matches = re.findall(rf"^\s*{re.escape(name)}\s*=\s*({NUMBER})\b", log, re.MULTILINE | re.IGNORECASE)
+        matches = re.findall(rf"^[ \t]*{re.escape(name)}[ \t]*=[ \t]*({NUMBER})(?=[ \t]|$)", log,
+                             re.MULTILINE | re.IGNORECASE)
         if not matches:
             raise BenchError(f"ngspice printed no value for {name}")
         value = float(matches[0])
