@@ -6,7 +6,7 @@ FIT = build/extract/nfet_01v8_tt_27.json
 PARAMS = build/mixer_params.json
 SWEEP_JOBS ?= 3
 
-.PHONY: all params layouts surface worked-example model-table layout-check wire-lvs res-check sweep test signoff check clean
+.PHONY: all params layouts surface worked-example model-table layout-check wire-lvs res-check sweep opamp opamp-op opamp-budget test signoff check clean
 
 all: layouts surface
 
@@ -60,6 +60,23 @@ sweep:
 	signoff run signoff/sweep.toml -j $(SWEEP_JOBS) --out build/sweep/signoff || status=1; \
 	exit $$status
 
+# Op-amp: the shortest bench at tt, every bench at every point, and the headroom budget
+OPAMP_JOBS ?= 4
+
+opamp-op: layouts
+	$(PYTHON) -m coemix.benches.opamp op --point tt
+
+opamp: layouts
+	status=0; \
+	for bench in op loop cm cmload twotone; do $(PYTHON) -m coemix.benches.opamp $$bench --jobs $(OPAMP_JOBS) || status=1; done; \
+	$(PYTHON) -m coemix.benches.opamp twotone --waveform --jobs $(OPAMP_JOBS) || status=1; \
+	$(PYTHON) -m coemix.benches.opamp offset --point tt --jobs $(OPAMP_JOBS) || status=1; \
+	$(PYTHON) -m coemix.benches.opamp check --point tt || status=1; \
+	exit $$status
+
+opamp-budget:
+	$(PYTHON) -m coemix.model.headroom --out doc/opamp_budget.rst
+
 test:
 	$(PYTHON) -m pytest -q
 
@@ -69,7 +86,7 @@ signoff:
 
 check: all
 	$(PYTHON) -m pytest -q
-	$(MAKE) layout-check wire-lvs res-check model-table worked-example sweep
+	$(MAKE) layout-check wire-lvs res-check model-table worked-example opamp-op sweep
 	signoff run signoff/primitives.toml
 	signoff run signoff/mixer.toml
 

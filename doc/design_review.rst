@@ -21,7 +21,7 @@ This table keeps the findings of the design review of the mixer architecture and
      - A two-stage Miller op-amp has no bias window at 0.6 V: its nfet_01v8_lvt second stage needs 0.47 to 0.52 V of gate-source voltage.
      - high
      - The topology is chosen from a headroom budget at fs 27 °C and at ss and sf 0 °C with 0.57 V before sizing.
-     - Not built yet (``coemix:review:2``): the op-amp bench that prints every device's drain-source voltage against 4φt.
+     - ``python3 -m coemix.benches.opamp op`` prints every device's drain-source voltage against 4φt at the five corners and six crossings, and the budget is ``python3 -m coemix.model.headroom`` (``doc/opamp.rst``). The devices still under 4φt are listed as ``coemix:opamp:headroom``.
    * - 3
      - Biasing everything from φt/R takes the supply current past 150 µA at 85 °C with low resistors.
      - high
@@ -31,7 +31,7 @@ This table keeps the findings of the design review of the mixer architecture and
      - A 25 MHz op-amp leaves 37° to 56° of phase margin in the R_F loop with the real input capacitance.
      - medium
      - The target comes from the loop: about 60 MHz at tt and at least 43 MHz at the slowest corner, or at most 3 dB of peaking with 2.5 MHz everywhere.
-     - Not built yet (``coemix:review:4``): a loop-gain run at every corner and the bandwidth row.
+     - ``python3 -m coemix.benches.opamp loop`` breaks the loop with the core's netlist as the load at every point: 54° to 66° of margin, at most 0.76 dB of peaking and at least 2.64 MHz, so the peaking rule holds everywhere. The unity-gain frequency is only 2 to 4.4 MHz, which leaves too little loop gain at 2 MHz (``coemix:opamp:products_with_waveform``). The bandwidth row needs the block.
    * - 5
      - The ac bench held the LO at +0.2 V, half its peak, and read a bandwidth two to three times too high.
      - medium
@@ -70,3 +70,41 @@ Second review of the plan
      - medium
      - Still open. The tuning loop is not built. Its description (``doc/tuning_loop.rst``) now requires it to stay off its lower rail at ff, fs and sf at 85 °C and 0.63 V, and the corners ff_hot_high and fs_hot_high run the quad's tuning-range rows in ``signoff/primitives.toml``.
      - ``doc/upper_supply_case.rst`` (``python3 -m coemix.benches.quad_mix``), the quad_tuning rows, and the crossings ``coemix:crossing:ff_hot_0v63``, ``fs_hot_0v63`` and ``sf_hot_0v63`` in ``signoff/pending``.
+
+Review of the op-amp plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 6 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 9
+     - The plan's window for V± was wrong at both ends: node C reaches 55 to 68 mV at the LO peak, a 0.5 V ceiling starves the sources at 0.57 V, and a level that follows a pfet's V_GS lands at 0.11 V or above 0.55 V.
+     - high
+     - V± is held at vref = 0.45 VDD, from a resistor string. It does not follow any device, and it leaves the sources 0.55 VDD.
+     - ``python3 -m coemix.benches.opamp cmload`` under the quad's waveform at every point: V± − V_C is at least 133 mV (ff, 85 °C, 0.63 V), and the sources keep at least 167 mV.
+   * - 10
+     - At fs, 0 °C and 0.57 V the core needs vbody near 0.50 V, past the 0.45 V clamp, and gives 26.7 dB at the clamp.
+     - medium
+     - The clamp moves to about 0.55 V, and the crossing joins the list with low resistors.
+     - Not built yet (``coemix:review:10``, ``coemix:crossing:fs_cold_0v57_low_res``): the tuning loop's run. The op-amp benches already run this crossing (fs_cold_low).
+   * - 11
+     - Through R_F and the input capacitance alone, the quad's 2.4 µA at 100 kHz would move V± by 1.4 V, and a loop fast enough to hold it was planned to cost 65 to 300 µA.
+     - high
+     - The sources take a gate loop whose nodes are diodes except its integrating node, with 20 kΩ of degeneration that gives the loop its gain through R_F, and sinks take over where the sources cannot turn down.
+     - ``python3 -m coemix.benches.opamp cmload``: V± dips by at most 90 mV and rises by at most 135 mV at every point, and the op-amp draws 41.3 µA at tt. ``python3 -m coemix.benches.opamp cm`` gives the input loop 45° to 60°.
+   * - 12
+     - Sources that fit the headroom at sf, 0 °C and 0.57 V carry too much threshold mismatch for the 5 mV offset share.
+     - high
+     - Still open. The sources have 100 µm² each with 20 kΩ of degeneration, where about 300 µm² is needed.
+     - ``python3 -m coemix.benches.opamp offset --point tt``: the sources' share has a sigma of 14.2 mV and the whole op-amp 23.8 mV (``coemix:opamp:source_offset``, ``coemix:opamp:offset``).
+   * - 13
+     - A φt/R target matched at 27 °C leaves 85 °C at about 33 dB, because the null current rises faster than φt.
+     - medium
+     - The tuning loop's target carries a PTAT² term fitted at 0, 27 and 85 °C.
+     - Not built yet (``coemix:review:13``): the reference bench.

@@ -57,7 +57,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `
 | Path | Contents |
 |---|---|
 | coemix/primitives/ | the quad, the resistor array, the guard ring, the differential pair and the current mirror, whose rows are drawn by mos_array.py |
-| coemix/blocks/ | the mixer core (quad with R_S and R_G) |
+| coemix/blocks/ | the mixer core (quad with R_S and R_G), and the op-amp at schematic level (opamp.py) |
 | coemix/templates/ | Jinja2 SPICE templates and bench decks |
 | coemix/cells.py | the reference cells that `signoff/primitives.toml` judges, sized from `build/mixer_params.json` |
 | coemix/build.py | writes netlists and Tcl and runs Magic |
@@ -65,6 +65,8 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `
 | coemix/model/extract.py | the fit of the model to nfet_01v8 |
 | coemix/model/sizing.py | the design point, written to `build/mixer_params.json` |
 | coemix/benches/quad_mix.py, core_mix.py | mixing benches of the quad and the core with ideal virtual grounds |
+| coemix/benches/opamp.py | the op-amp's own benches: operating point, R_F loop, common-mode loops, common-mode load, two tones, offset and cross-checks |
+| coemix/model/headroom.py | the op-amp's headroom budget over the crossings |
 | coemix/checks/model_check.py | the model against ngspice on the quad |
 | coemix/checks/resistance.py | the reference resistors against a hand calculation |
 | coemix/checks/layout_checks.py | common centroid, end dummies and ring closure on the GDS |
@@ -74,6 +76,10 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `
 | tests/ | pytest, with inputs in tests/cases and planted faults in tests/faults |
 | doc/ | user guide pages, reports and the design review table |
 
-`make` also runs the device fit and the sizing, which take about three minutes of ngspice runs, and `make check` runs the tests, the own checks (`layout-check`, `wire-lvs`, `res-check`, `model-table`, `worked-example`), the size sweep and both sign-off configurations.
+`make` also runs the device fit and the sizing, which take about three minutes of ngspice runs, and `make check` runs the tests, the own checks (`layout-check`, `wire-lvs`, `res-check`, `model-table`, `worked-example`), the op-amp's operating point at tt (`opamp-op`), the size sweep and both sign-off configurations.
+
+## Op-amp
+
+The op-amp (`coemix_opamp`, doc/opamp.rst) exists at schematic level. `make opamp` runs all of its benches at the specification's five corners and six crossings, its 40-sample offset at tt and its cross-checks, which takes about ten minutes on eight cores. `make opamp-budget` writes its headroom budget to doc/opamp_budget.rst. Its open figures are rows of `signoff/pending`.
 
 Note that the Python packages are the ones the specification names. KLayout's Python module comes from PyPI as `klayout`.
