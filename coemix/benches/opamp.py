@@ -128,13 +128,12 @@ def header(point, library=None, seed=None):
 
 
 def built(name, build=BUILD):
-    from ..cells import REFERENCE
-    path = build / "spice" / f"{name}.spice"
-    if not path.is_file():
-        raise BenchError(f"no netlist {path} (run make)")
-    if path.read_text() != REFERENCE[name].netlist():
-        raise BenchError(f"{path} differs from the cell's source (run make)")
-    return path.resolve()
+    from .core_mix import built_netlist
+    from .quad_mix import BenchError as CoreError
+    try:
+        return built_netlist(name, build).resolve()
+    except CoreError as error:
+        raise BenchError(str(error)) from None
 
 
 # Decks
