@@ -60,13 +60,13 @@ sweep:
 	signoff run signoff/sweep.toml -j $(SWEEP_JOBS) --out build/sweep/signoff || status=1; \
 	exit $$status
 
-# Op-amp: the shortest bench at tt, every bench at every point, and the headroom budget
+# Op-amp: the shortest bench at tt, every bench at every point, and the headroom budget; the benches need the netlists of make
 OPAMP_JOBS ?= 4
 
-opamp-op: layouts
+opamp-op:
 	$(PYTHON) -m coemix.benches.opamp op --point tt
 
-opamp: layouts
+opamp:
 	status=0; \
 	for bench in op loop cm cmload twotone; do $(PYTHON) -m coemix.benches.opamp $$bench --jobs $(OPAMP_JOBS) || status=1; done; \
 	$(PYTHON) -m coemix.benches.opamp twotone --waveform --jobs $(OPAMP_JOBS) || status=1; \
