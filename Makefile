@@ -6,7 +6,7 @@ FIT = build/extract/nfet_01v8_tt_27.json
 PARAMS = build/mixer_params.json
 SWEEP_JOBS ?= 3
 
-.PHONY: all params layouts surface worked-example model-table layout-check wire-lvs res-check sweep opamp opamp-op opamp-budget test signoff check clean
+.PHONY: all params layouts surface worked-example model-table layout-check wire-lvs res-check sweep opamp opamp-op opamp-budget mix-tt signal-path offset-500 test signoff check clean
 
 all: layouts surface
 
@@ -77,6 +77,23 @@ opamp:
 opamp-budget:
 	$(PYTHON) -m coemix.model.headroom --out doc/opamp_budget.rst
 
+# Signal path: the shortest mix bench at tt, and every bench at every point; the benches need the netlists of make
+SIGNAL_JOBS ?= 4
+
+mix-tt:
+	$(PYTHON) -m coemix.benches.signal_path mix --point tt
+
+signal-path:
+	status=0; \
+	$(PYTHON) -m coemix.benches.signal_path mix --point tt ss ff sf fs ff_hot_high fs_hot_high_low --jobs $(SIGNAL_JOBS) || status=1; \
+	for bench in ac noise dc; do $(PYTHON) -m coemix.benches.signal_path $$bench --jobs $(SIGNAL_JOBS) || status=1; done; \
+	for bench in offset shift rg_removed check; do $(PYTHON) -m coemix.benches.signal_path $$bench --point tt --jobs $(SIGNAL_JOBS) || status=1; done; \
+	exit $$status
+
+# The 500-sample offset at tt: about 2.5 hours on four cores
+offset-500:
+	$(PYTHON) -m coemix.benches.signal_path offset --point tt --samples 500 --jobs $(SIGNAL_JOBS)
+
 test:
 	$(PYTHON) -m pytest -q
 
@@ -86,7 +103,7 @@ signoff:
 
 check: all
 	$(PYTHON) -m pytest -q
-	$(MAKE) layout-check wire-lvs res-check model-table worked-example opamp-op sweep
+	$(MAKE) layout-check wire-lvs res-check model-table worked-example opamp-op mix-tt sweep
 	signoff run signoff/primitives.toml
 	signoff run signoff/mixer.toml
 

@@ -33,12 +33,17 @@ def write_views(cells, out):
 
 
 def write_benches(out):
-    """Render the signoff benches that carry the design point."""
+    """Render the signoff benches: those that carry the design point, then the mixer's."""
+    from .benches.signal_path import DECKS, deck
+
     params = design()
     (out / "benches").mkdir(parents=True, exist_ok=True)
     for name in BENCHES:
         text = environment.get_template(f"{name}.sp.j2").render(**params)
         (out / "benches" / f"{name}.sp").write_text(text)
+        print(f"wrote bench {name}", flush=True)
+    for name in DECKS:
+        (out / "benches" / f"{name}.sp").write_text(deck(name))
         print(f"wrote bench {name}", flush=True)
 
 

@@ -1,0 +1,440 @@
+# Signal-path benches
+import argparse
+import math
+import re
+import sys
+import tempfile
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+
+from ..blocks.opamp import UNIT, UNIT_LENGTH, OpAmp
+from ..blocks.signal_path import SignalPath
+from ..primitives.base import environment
+from . import spice
+from .opamp import (BIAS_UNITS, BIAS_VOLTS, CORE_PARTS, POINTS as OPAMP_POINTS, BenchError, Point, built, check_loop,
+                    header, line_amplitudes, op_point, read_waveform, run_deck, values)
+
+BUILD = Path("build")
+PENDING = Path("signoff/pending")
+TIMEOUT = 1800
+
+# The specification's corners, then the hot crossings of finding 3; vbody from the study's tuned sweep
+SPEC = ("tt", "ss", "ff", "sf", "fs")
+POINTS = {name: OPAMP_POINTS[name] for name in SPEC}
+POINTS["ff_hot_high"] = OPAMP_POINTS["ff_hot_high"]
+POINTS["fs_hot_high_low"] = Point("fs_hot_high_low", "fs", 85, 0.63, "low", "low", vbody=0.15)
+
+# Lines of the mix bench: the wanted pair, then the pair that the products row judges
+LINES = (("low", 1.95e6), ("high", 2.05e6), ("low3", 1.85e6), ("high3", 2.15e6))
+
+# Deck settings as signoff runs them
+DECKS = {
+    "mix": dict(step="5n", lines=LINES, dump=None),
+    "dc": dict(step="20n", lo=0.2),
+    "ac": dict(),
+    "noise": dict(),
+}
+FIGURES = {"mix": ("gain", "rejection_db", "idd_ua"), "dc": ("offset_mv",), "ac": ("bw_mhz",),
+           "noise": ("vin_nv",)}
+PROBES = dict(vp="xdut.xpath.vp", vn="xdut.xpath.vn", cp="xdut.xpath.xcore.cp", cn="xdut.xpath.xcore.cn")
+PROBE_FIGURES = ("head_mv", "vpm_min", "c_max")
+
+STAND_IN = """\
+* coemix_mixer stand-in: vbody from an ideal source at {vbody:g} V until the tuning loop exists
+.subckt coemix_mixer rf_p rf_n lo_p lo_n out_p out_n vdd vss
+xpath rf_p rf_n lo_p lo_n out_p out_n vbody ibias vdd vss coemix_signal_path
+vbody vbody vss {vbody:g}
+{bias}
+.ends coemix_mixer
+"""
+
+PLANNED_BIAS = "\n".join(
+    ["* planned bias: {volts} V across {units} units, copied into ibias".format(volts=BIAS_VOLTS, units=BIAS_UNITS),
+     f"vbias_ref bias_r0 vss {BIAS_VOLTS}"]
+    + [f"XRbias_{k} bias_r{k} bias_r{k + 1} vss sky130_fd_pr__{UNIT} l={UNIT_LENGTH}" for k in range(BIAS_UNITS)]
+    + [f"vbias_sense bias_r{BIAS_UNITS} vss 0", "fbias vdd ibias vbias_sense 1"])
+
+REFERENCE_BIAS = """\
+xref ibias itune vdd vss coemix_reference
+* the tuning loop's target into a stand-in load
+vtune itune vss 0.3"""
+
+
+def deck(name, probes=None, **settings):
+    """The specification's deck for a bench, as signoff runs it, plus probes of inner nets when asked."""
+    if name not in DECKS:
+        raise BenchError(f"no bench {name!r}")
+    values_ = dict(DECKS[name], **settings)
+    return environment.get_template(f"{name}.sp.j2").render(probes=probes, **values_)
+
+
+def compose(text, point, includes, seed=None):
+    """A deck with the models, temperature, supply and cells in place, as signoff composes it."""
+    lines = text.splitlines()
+    if not lines or not lines[0].startswith("*"):
+        raise BenchError("a deck must start with its title line")
+    head = [lines[0], header(point, seed=seed), f".temp {point.temp:g}", f".param vdd={point.vdd:g}"]
+    head += [f".include {Path(path).resolve()}" for path in includes]
+    return "\n".join(head + lines[1:]) + "\n"
+
+
+def cells(folder, point, bias="reference", quad=None, core=None):
+    """Write the schematic cells and the stand-in block into folder and return the include list."""
+    parts = [built(name) for name in CORE_PARTS] + [built("coemix_res_rf")]
+    if quad is not None:
+        (folder / "coemix_quad.spice").write_text(quad)
+        parts[0] = (folder / "coemix_quad.spice").resolve()
+    if core is not None:
+        (folder / "coemix_core.spice").write_text(core)
+        parts[2] = (folder / "coemix_core.spice").resolve()
+    written = {"coemix_opamp.spice": OpAmp().netlist(), "coemix_signal_path.spice": SignalPath().netlist()}
+    if bias == "reference":
+        from ..blocks.reference import Reference
+        written["coemix_reference.spice"] = Reference().netlist()
+        lines = REFERENCE_BIAS
+    elif bias == "planned":
+        lines = PLANNED_BIAS
+    else:
+        raise BenchError(f"no bias {bias!r}")
+    written["coemix_mixer.spice"] = STAND_IN.format(vbody=point.vbody, bias=lines)
+    for name, text in written.items():
+        (folder / name).write_text(text)
+        parts.append((folder / name).resolve())
+    return parts
+
+
+def simulate(name, point, runs, bias="reference", seed=None, probes=False, quad=None, core=None, **settings):
+    """Run one bench at one point and return its figures."""
+    folder = Path(tempfile.mkdtemp(prefix=f"{name}_{point.name}_{'' if seed is None else seed}_", dir=runs))
+    text = deck(name, PROBES if probes else None, **settings)
+    includes = cells(folder, point, bias, quad, core)
+    (folder / f"{name}.sp").write_text(compose(text, point, includes, seed))
+    names = FIGURES[name] + (PROBE_FIGURES if probes else ())
+    return values(run_deck(folder, f"{name}.sp", timeout=TIMEOUT), names)
+
+
+# Limits of the specification and the finding-6 ratio
+GAIN = 0.5
+REJECTION_DB = 25.0
+OFFSET_MV = 40.0
+BANDWIDTH_MHZ = 2.5
+SUPPLY_UA = 150.0
+SHIFT_RATIO = 3.0
+SHIFT_MV = 2.0
+SAMPLES = 40
+
+
+def four_phi_mv(point):
+    return point.four_phi * 1e3
+
+
+# Mix, with the quad's lowest drain-source voltage for finding 1
+
+def mix(point, runs, bias="reference"):
+    found = simulate("mix", point, runs, bias, probes=True)
+    return dict(found, meets_gain=found["gain"] >= GAIN, meets_products=found["rejection_db"] >= REJECTION_DB,
+                meets_supply=found["idd_ua"] <= SUPPLY_UA, meets_head=found["head_mv"] >= four_phi_mv(point))
+
+
+MIX_TARGETS = (("gain", "meets_gain"), ("products", "meets_products"), ("supply_current", "meets_supply"),
+               ("headroom", "meets_head"))
+
+
+def mix_misses(results):
+    return [(name, point.name) for point, r in results for name, key in MIX_TARGETS if not r[key]]
+
+
+def print_mix(results):
+    print("point,gain,rejection_db,idd_ua,lowest_vpm_minus_vc_mv,four_phit_mv,lowest_vpm,highest_vc,missed")
+    for point, r in results:
+        missed = [name for name, key in MIX_TARGETS if not r[key]]
+        print(f"{point.name},{r['gain']:.3f},{r['rejection_db']:.1f},{r['idd_ua']:.1f},{r['head_mv']:.0f},"
+              f"{four_phi_mv(point):.0f},{r['vpm_min']:.3f},{r['c_max']:.3f},{' '.join(missed) or 'none'}")
+
+
+# Bandwidth and noise with the gates at the LO peak
+
+def ac(point, runs, bias="reference"):
+    found = simulate("ac", point, runs, bias)
+    return dict(found, meets=found["bw_mhz"] >= BANDWIDTH_MHZ)
+
+
+def ac_misses(results):
+    return [("bandwidth", point.name) for point, r in results if not r["meets"]]
+
+
+def print_ac(results):
+    print("point,bw_mhz,target")
+    for point, r in results:
+        print(f"{point.name},{r['bw_mhz']:.2f},{'met' if r['meets'] else 'missed'}")
+
+
+def noise(point, runs, bias="reference"):
+    return simulate("noise", point, runs, bias)
+
+
+def print_noise(results):
+    print("point,vin_nv_per_rthz")
+    for point, r in results:
+        print(f"{point.name},{r['vin_nv']:.0f}")
+
+
+# Offset with the LO running
+
+def dc(point, runs, bias="reference"):
+    return simulate("dc", point, runs, bias)
+
+
+def print_dc(results):
+    print("point,offset_mv")
+    for point, r in results:
+        print(f"{point.name},{r['offset_mv']:.2f}")
+
+
+def statistics(offsets):
+    """Mean, sigma and the mean plus and minus three sigma of a list of offsets."""
+    if len(offsets) < 2 or not all(math.isfinite(value) for value in offsets):
+        raise BenchError("an offset statistic needs at least two finite samples")
+    mean = float(np.mean(offsets))
+    sigma = float(np.std(offsets, ddof=1))
+    low, high = mean - 3 * sigma, mean + 3 * sigma
+    return dict(mean=mean, sigma=sigma, low=low, high=high, meets=low >= -OFFSET_MV and high <= OFFSET_MV)
+
+
+def offset(point, runs, samples, jobs, bias="reference"):
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        found = list(pool.map(lambda seed: simulate("dc", point, runs, bias, seed=seed)["offset_mv"],
+                              range(1, samples + 1)))
+    return found, statistics(found)
+
+
+def print_offset(point, found, stats):
+    print("seed,offset_mv")
+    for seed, value in enumerate(found, 1):
+        print(f"{seed},{value:.2f}")
+    print()
+    print("point,samples,mean_mv,sigma_mv,mean_minus_3sigma_mv,mean_plus_3sigma_mv,target")
+    print(f"{point.name},{len(found)},{stats['mean']:.2f},{stats['sigma']:.2f},{stats['low']:.2f},"
+          f"{stats['high']:.2f},{'met' if stats['meets'] else 'missed'}")
+
+
+# Planted threshold shift on one quad device, read with the LO running and stopped (finding 6)
+
+def shifted_quad(netlist, millivolts=SHIFT_MV):
+    """A copy of the quad whose M1 (C+ to V+, gate lo_p) sees its gate lowered, as a threshold raised."""
+    lines = ["* deliberate test shift: M1 of the quad has its threshold raised by "
+             f"{millivolts:g} mV through a source in series with its gates"]
+    found = 0
+    for line in netlist.splitlines():
+        words = line.split()
+        if words and words[0].startswith("X") and words[1:4] == ["vp", "lop", "cp"]:
+            words[2] = "lop_shifted"
+            line = " ".join(words)
+            found += 1
+        elif words and words[0] == ".ends":
+            lines.append(f"vshift lop_shifted lop {-millivolts / 1e3:g}")
+        lines.append(line)
+    if not found:
+        raise BenchError("the quad netlist has no M1 finger (drain vp, gate lop, source cp)")
+    return "\n".join(lines) + "\n"
+
+
+def shift(point, runs, jobs, bias="reference"):
+    quad = shifted_quad(built("coemix_quad").read_text())
+    cases = [("running", None, 0.2), ("running", quad, 0.2), ("stopped", None, 0.0), ("stopped", quad, 0.0)]
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        found = list(pool.map(lambda case: simulate("dc", point, runs, bias, quad=case[1], lo=case[2])["offset_mv"],
+                              cases))
+    return reduce_shift(found)
+
+
+def reduce_shift(found):
+    running = found[1] - found[0]
+    stopped = found[3] - found[2]
+    if stopped == 0:
+        raise BenchError("the planted shift read exactly zero with the LO stopped")
+    ratio = running / stopped
+    return dict(running_mv=running, stopped_mv=stopped, ratio=ratio, meets=abs(ratio) >= SHIFT_RATIO and ratio > 0)
+
+
+def print_shift(point, r):
+    print("point,shift_mv,read_running_mv,read_stopped_mv,ratio,target")
+    print(f"{point.name},{SHIFT_MV:g},{r['running_mv']:.3f},{r['stopped_mv']:.3f},{r['ratio']:.2f},"
+          f"{'met' if r['meets'] else 'missed'}")
+
+
+# Both R_G removed
+
+def rg_removed_core(netlist):
+    """A copy of the core whose shared R_G strap no longer reaches vss."""
+    lines = []
+    found = 0
+    for line in netlist.splitlines():
+        words = line.split()
+        if words and words[0].startswith("x") and words[-1] == "coemix_res_rs_rg":
+            if words[5] != "vss" or words[7] != "vss":
+                raise BenchError(f"the core's resistor instance does not return R_G to vss: {line!r}")
+            words[5] = words[7] = "rg_open"
+            line = " ".join(words)
+            found += 1
+        lines.append(line)
+    if found != 1:
+        raise BenchError("the core netlist does not hold exactly one coemix_res_rs_rg instance")
+    return "\n".join(lines) + "\n"
+
+
+def rg_removed(point, runs, jobs, bias="reference"):
+    core = rg_removed_core(built("coemix_core").read_text())
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        whole, opened = pool.map(lambda copy: simulate("mix", point, runs, bias, core=copy), [None, core])
+    return dict(gain=whole["gain"], gain_removed=opened["gain"], ratio=whole["gain"] / opened["gain"])
+
+
+def print_rg_removed(point, r):
+    print("point,gain,gain_rg_removed,gain_ratio")
+    print(f"{point.name},{r['gain']:.3f},{r['gain_removed']:.4f},{r['ratio']:.1f}")
+
+
+# Cross-checks at tt
+
+def check_lines(point, runs):
+    """Gain and rejection from the deck's own sums, against numpy's sums over the same window."""
+    folder = Path(tempfile.mkdtemp(prefix=f"check_mix_{point.name}_", dir=runs))
+    text = deck("mix", dump="window.txt")
+    (folder / "mix.sp").write_text(compose(text, point, cells(folder, point, "planned")))
+    found = values(run_deck(folder, "mix.sp", timeout=TIMEOUT), FIGURES["mix"])
+    data = spice.read_table(folder / "window.txt", 2, raises=BenchError)
+    step = float(np.median(np.diff(data[:, 0])))
+    signal = data[:-1, 1]
+    low, high, low3, high3 = line_amplitudes(signal, step, [hertz for _, hertz in LINES])
+    return dict(found, numpy_gain=(low + high) / 0.2,
+                numpy_rejection_db=20 * math.log10(min(low, high) / max(low3, high3)))
+
+
+def check_supply(point, runs, mean_ua):
+    """The quiescent op-amp current plus the quad's mean current, against the mix bench's idd_ua."""
+    summary, table = op_point(point, runs)
+    quad = (np.trapezoid(mean_ua[:, 1], mean_ua[:, 0]) + np.trapezoid(mean_ua[:, 2], mean_ua[:, 0])) / mean_ua[-1, 0]
+    return summary["opamp_ua"] + quad * 1e6
+
+
+def run_checks(point, runs, jobs):
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        lines = pool.submit(check_lines, point, runs)
+        band = pool.submit(ac, point, runs, "planned")
+        loop = pool.submit(check_loop, point, runs)
+        supply = pool.submit(check_supply, point, runs, read_waveform())
+    lines, band, loop, supply = lines.result(), band.result(), loop.result(), supply.result()
+    hand_mhz = 1 / (2 * math.pi * loop["rf_kohm"] * 1e3 * loop["cf_ff"] * 1e-15) / 1e6
+    rows = [
+        ("gain from the deck against numpy", lines["gain"], lines["numpy_gain"], 0.01),
+        ("rejection_db from the deck against numpy", lines["rejection_db"], lines["numpy_rejection_db"], 0.01),
+        ("bw_mhz against 1/(2 pi R_F C_F)", band["bw_mhz"], hand_mhz, 0.3),
+        ("idd_ua against the op-amp's quiescent current plus the quad's mean", lines["idd_ua"], supply, 0.05),
+    ]
+    return reduce_checks(rows)
+
+
+def reduce_checks(rows):
+    out = []
+    for name, measured, other, tolerance in rows:
+        if not (math.isfinite(measured) and math.isfinite(other)) or other == 0:
+            raise BenchError(f"{name}: no finite comparison ({measured}, {other})")
+        ratio = measured / other
+        out.append(dict(name=name, measured=measured, other=other, ratio=ratio, tolerance=tolerance,
+                        agrees=abs(ratio - 1) <= tolerance))
+    return out
+
+
+def print_checks(point, rows):
+    print("point,check,measured,second_method,ratio,tolerance,result")
+    for r in rows:
+        print(f"{point.name},{r['name']},{r['measured']:.4g},{r['other']:.4g},{r['ratio']:.3f},"
+              f"{r['tolerance']:g},{'agrees' if r['agrees'] else 'DISAGREES'}")
+
+
+# Misses that signoff/pending lists
+
+def unlisted(misses, pending=PENDING):
+    """Misses as (figure, point) whose row coemix:signal_path:FIGURE:POINT is not in the pending list."""
+    path = Path(pending)
+    if not path.is_file():
+        raise BenchError(f"no pending list at {path}")
+    keys = {line.split()[0] for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")}
+    return [f"coemix:signal_path:{figure}:{point}" for figure, point in misses
+            if f"coemix:signal_path:{figure}:{point}" not in keys]
+
+
+# Command line
+
+BENCHES = {"mix": (mix, print_mix), "ac": (ac, print_ac), "noise": (noise, print_noise), "dc": (dc, print_dc)}
+
+
+def run_points(function, points, jobs, runs):
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(function, point, runs) for point in points]
+        results = []
+        for point, future in zip(points, futures):
+            results.append((point, future.result()))
+            print(f"done {function.__name__} at {point.label()}", file=sys.stderr, flush=True)
+    return results
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Run the specification's benches on the schematic signal path")
+    parser.add_argument("bench", choices=sorted(BENCHES) + ["offset", "shift", "rg_removed", "check"])
+    parser.add_argument("--point", nargs="+", choices=list(POINTS), default=list(SPEC))
+    parser.add_argument("--bias", choices=["reference", "planned"], default="reference",
+                        help="bias the op-amp from coemix_reference, or from the planned resistor current")
+    parser.add_argument("--vbody", type=float, help="hold vbody here at every point in place of the study's value")
+    parser.add_argument("--samples", type=int, default=SAMPLES)
+    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--runs", type=Path, help="keep the run folders here (default: removed)")
+    args = parser.parse_args(argv)
+
+    runs = args.runs or Path(tempfile.mkdtemp(prefix="signal_path_"))
+    runs.mkdir(parents=True, exist_ok=True)
+    points = [POINTS[name] for name in args.point]
+    if args.vbody is not None:
+        points = [replace(point, vbody=args.vbody) for point in points]
+    print(f"vbody from an ideal source until the tuning loop exists: "
+          + ", ".join(f"{p.name} {p.vbody:g} V" for p in points), flush=True)
+    try:
+        if args.bench == "offset":
+            found, stats = offset(points[0], runs, args.samples, args.jobs, args.bias)
+            print_offset(points[0], found, stats)
+        elif args.bench == "shift":
+            print_shift(points[0], shift(points[0], runs, args.jobs, args.bias))
+        elif args.bench == "check":
+            rows = run_checks(points[0], runs, args.jobs)
+            print_checks(points[0], rows)
+            return 0 if all(r["agrees"] for r in rows) else 1
+        elif args.bench == "rg_removed":
+            print_rg_removed(points[0], rg_removed(points[0], runs, args.jobs, args.bias))
+        else:
+            function, report = BENCHES[args.bench]
+            bound = lambda point, folder: function(point, folder, args.bias)
+            bound.__name__ = args.bench
+            results = run_points(bound, points, args.jobs, runs)
+            report(results)
+            misses = {"mix": mix_misses, "ac": ac_misses}.get(args.bench)
+            if misses:
+                missing = unlisted(misses(results))
+                if missing:
+                    print("error: missed and not in signoff/pending: " + " ".join(missing), file=sys.stderr)
+                    return 1
+        return 0
+    except BenchError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    finally:
+        if not args.runs:
+            import shutil
+            shutil.rmtree(runs, ignore_errors=True)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

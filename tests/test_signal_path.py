@@ -1,0 +1,310 @@
+# Signal-path benches
+import os
+import re
+from pathlib import Path
+
+import pytest
+
+from coemix import build
+from coemix.blocks.signal_path import SignalPath
+from coemix.benches import signal_path as bench
+from coemix.benches.opamp import BenchError, Point
+
+ROOT = Path(__file__).resolve().parent.parent
+NEEDS_KIT = pytest.mark.skipif(not os.environ.get("PDK_ROOT"), reason="needs the sky130A kit under $PDK_ROOT")
+TT = bench.POINTS["tt"]
+
+
+# Block netlist
+
+def test_signal_path_ports_and_parts():
+    text = SignalPath().netlist()
+    print(text)
+    assert text.splitlines()[1] == (".subckt coemix_signal_path rf_p rf_n lo_p lo_n out_p out_n vbody ibias "
+                                    "vdd vss")
+    assert "xcore rf_p rf_n vp vn lo_p lo_n vbody vdd vss coemix_core" in text
+    assert "xoa vp vn out_p out_n ibias vdd vss coemix_opamp" in text
+    assert " m=" not in text
+
+
+def test_feedback_closes_each_output_on_the_opposite_input():
+    lines = SignalPath().netlist().splitlines()
+    assert "xrf out_p vn out_n vp vss coemix_res_rf" in lines
+    assert any(line.startswith("XCFp out_p vn ") for line in lines)
+    assert any(line.startswith("XCFn out_n vp ") for line in lines)
+
+
+@pytest.mark.parametrize("side, good", [(1.99, False), (2.0, True)])
+def test_cf_side_limit(side, good):
+    if good:
+        SignalPath(cf_side=side).netlist()
+    else:
+        with pytest.raises(ValueError):
+            SignalPath(cf_side=side).netlist()
+
+
+# Specification decks
+
+def rendered(tmp_path, monkeypatch):
+    monkeypatch.setattr(build, "design", lambda: dict(rs_ohms=2e5, rg_ohms=1e4))
+    build.write_benches(tmp_path)
+    return tmp_path / "benches"
+
+
+def level(text, name, vdd):
+    """The DC level of a source line such as 'vlop lo_p 0 {vdd/2+0.2}' at a supply."""
+    match = re.search(rf"^{name} \S+ 0 \{{([^}}]+)\}}\s*$", text, re.MULTILINE)
+    assert match, f"no DC source line {name}"
+    expression = match.group(1)
+    assert re.fullmatch(r"[vd/0-9.+\- ]+", expression), expression
+    return eval(expression, {}, {"vdd": vdd})
+
+
+@pytest.mark.parametrize("name", ["ac", "noise"])
+@pytest.mark.parametrize("vdd", [0.6, 0.5, 0.57])
+def test_lo_held_at_its_peak(tmp_path, monkeypatch, name, vdd):
+    text = (rendered(tmp_path, monkeypatch) / f"{name}.sp").read_text()
+    print(f"{name} at {vdd} V: lo_p {level(text, 'vlop', vdd):.3f} V, lo_n {level(text, 'vlon', vdd):.3f} V")
+    assert level(text, "vlop", vdd) == pytest.approx(vdd / 2 + 0.2)
+    assert level(text, "vlon", vdd) == pytest.approx(vdd / 2 - 0.2)
+
+
+def test_level_reader_refuses_a_missing_source():
+    with pytest.raises(AssertionError):
+        level("vlop lo_p 0 0.5\n", "vlop", 0.6)
+
+
+@pytest.mark.parametrize("name, figures", [("mix", ["gain", "rejection_db", "idd_ua"]), ("dc", ["offset_mv"]),
+                                           ("ac", ["bw_mhz"]), ("noise", ["vin_nv"])])
+def test_decks_print_the_specification_figures(tmp_path, monkeypatch, name, figures):
+    text = (rendered(tmp_path, monkeypatch) / f"{name}.sp").read_text()
+    assert text.startswith("* ")
+    assert "xdut rf_p rf_n lo_p lo_n out_p out_n vdd vss coemix_mixer" in text
+    assert "set num_threads=1" in text
+    assert [f for f in figures if f'echo "{f} = $&{f}"' in text] == figures
+    assert "xdut.xpath" not in text and ".include" not in text and ".lib" not in text
+
+
+def test_mix_lines_fill_whole_periods_of_the_window():
+    for name, hertz in bench.LINES:
+        periods = hertz * 40e-6
+        assert periods == pytest.approx(round(periods)), name
+
+
+def test_probes_only_when_asked():
+    assert "head_mv" not in bench.deck("mix")
+    assert "v(xdut.xpath.vp)" in bench.deck("mix", bench.PROBES)
+
+
+def test_unknown_deck_raises():
+    with pytest.raises(BenchError, match="no bench"):
+        bench.deck("tran")
+
+
+def test_compose_puts_models_after_the_title(monkeypatch):
+    monkeypatch.setattr(bench, "header", lambda point, seed=None: f"* models {point.process} seed {seed}")
+    text = bench.compose("* title\nxdut a b coemix_mixer\n.end\n", TT, ["/a/b.spice"], seed=3)
+    lines = text.splitlines()
+    assert lines[:5] == ["* title", "* models tt seed 3", ".temp 27", ".param vdd=0.6", ".include /a/b.spice"]
+    assert lines[-1] == ".end"
+
+
+def test_compose_refuses_a_deck_without_title():
+    with pytest.raises(BenchError, match="title"):
+        bench.compose("xdut a b coemix_mixer\n", TT, [])
+
+
+# Figures and limits
+
+@pytest.mark.parametrize("values, meets", [([10.0, 12.0, 14.0], True), ([-30.0, 0.0, 30.0], False)])
+def test_offset_statistics(values, meets):
+    stats = bench.statistics(values)
+    print(stats)
+    assert stats["meets"] is meets
+
+
+@pytest.mark.parametrize("spread, meets", [(39.99, True), (40.01, False)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_offset_just_past_the_limit(spread, meets, sign):
+    # two samples at mean +- d give sigma d * sqrt(2); set the mean so that mean + 3 sigma is the spread
+    d = 1.0
+    mean = sign * (spread - 3 * d * 2 ** 0.5)
+    stats = bench.statistics([mean - d, mean + d])
+    assert abs(stats["high" if sign > 0 else "low"]) == pytest.approx(spread)
+    assert stats["meets"] is meets
+
+
+@pytest.mark.parametrize("values", [[], [1.0], [1.0, float("nan")], [float("inf"), 1.0]])
+def test_offset_statistics_refuse_bad_samples(values):
+    with pytest.raises(BenchError):
+        bench.statistics(values)
+
+
+@pytest.mark.parametrize("found, ratio, meets", [
+    ([0.0, -9.3, 0.0, -2.6], 3.577, True),
+    ([1.0, 7.0, 2.0, 4.0], 3.0, True),
+    ([1.0, 6.99, 2.0, 4.0], 2.995, False),
+    ([0.0, 9.0, 0.0, -3.0], -3.0, False),
+])
+def test_shift_ratio(found, ratio, meets):
+    r = bench.reduce_shift(found)
+    assert r["ratio"] == pytest.approx(ratio, abs=1e-3)
+    assert r["meets"] is meets
+
+
+def test_shift_read_as_zero_stopped_raises():
+    with pytest.raises(BenchError, match="zero"):
+        bench.reduce_shift([0.0, 1.0, 2.0, 2.0])
+
+
+QUAD = """* coemix_quad
+.subckt coemix_quad cp cn vp vn lop lon vbody vdd vss
+X0 vp vbody vp vbody sky130_fd_pr__nfet_01v8 w=11.0 l=1.1
+X1 vp lop cp vbody sky130_fd_pr__nfet_01v8 w=11.0 l=1.1
+X2 vn lon cp vbody sky130_fd_pr__nfet_01v8 w=11.0 l=1.1
+X3 vn lop cn vbody sky130_fd_pr__nfet_01v8 w=11.0 l=1.1
+X4 vp lop cp vbody sky130_fd_pr__nfet_01v8 w=11.0 l=1.1
+.ends coemix_quad
+"""
+
+
+def test_shifted_quad_moves_only_m1():
+    text = bench.shifted_quad(QUAD, 2.0)
+    print(text)
+    lines = text.splitlines()
+    assert lines[0].startswith("* deliberate test shift")
+    assert [line.split()[0] for line in lines if line.startswith("X") and " lop_shifted " in line] == ["X1", "X4"]
+    assert "X3 vn lop cn vbody" in text
+    assert "vshift lop_shifted lop -0.002" in lines
+    assert lines.index("vshift lop_shifted lop -0.002") == lines.index(".ends coemix_quad") - 1
+
+
+def test_shifted_quad_without_m1_raises():
+    with pytest.raises(BenchError, match="no M1"):
+        bench.shifted_quad(QUAD.replace("vp lop cp", "vp lon cp"))
+
+
+CORE = """* coemix_core
+.subckt coemix_core rf_p rf_n vp vn lo_p lo_n vbody vdd vss
+xquad cp cn vp vn lo_p lo_n vbody vdd vss coemix_quad
+xres rf_p cp rf_n cn vss cp vss cn vss coemix_res_rs_rg
+.ends coemix_core
+"""
+
+
+def test_rg_removed_opens_the_shared_strap():
+    text = bench.rg_removed_core(CORE)
+    assert "xres rf_p cp rf_n cn rg_open cp rg_open cn vss coemix_res_rs_rg" in text
+    assert "xquad cp cn vp vn lo_p lo_n vbody vdd vss coemix_quad" in text
+
+
+@pytest.mark.parametrize("core", [CORE.replace("cn vss cp vss cn", "cn vdd cp vss cn"),
+                                  CORE.replace("xres", "* xres"),
+                                  CORE.replace(".ends", "xres2 rf_p cp rf_n cn vss cp vss cn vss coemix_res_rs_rg\n.ends")])
+def test_rg_removed_refuses_another_core(core):
+    with pytest.raises(BenchError):
+        bench.rg_removed_core(core)
+
+
+def test_built_core_matches_the_shape_that_rg_removed_expects():
+    core = ROOT / "build/spice/coemix_core.spice"
+    assert core.is_file(), f"no {core}: the tests run after make"
+    assert "rg_open" in bench.rg_removed_core(core.read_text())
+
+
+@pytest.mark.parametrize("gain, meets", [(0.5, True), (0.4999, False)])
+def test_mix_gain_limit(monkeypatch, gain, meets):
+    monkeypatch.setattr(bench, "simulate", lambda *a, **k: dict(gain=gain, rejection_db=30.0, idd_ua=50.0,
+                                                                 head_mv=200.0, vpm_min=0.25, c_max=0.05))
+    assert bench.mix(TT, None)["meets_gain"] is meets
+
+
+@pytest.mark.parametrize("rejection, idd, meets_products, meets_supply", [
+    (25.0, 150.0, True, True), (24.99, 150.01, False, False)])
+def test_mix_products_and_supply_limits(monkeypatch, rejection, idd, meets_products, meets_supply):
+    monkeypatch.setattr(bench, "simulate", lambda *a, **k: dict(gain=0.9, rejection_db=rejection, idd_ua=idd,
+                                                                 head_mv=200.0, vpm_min=0.25, c_max=0.05))
+    r = bench.mix(TT, None)
+    assert (r["meets_products"], r["meets_supply"]) == (meets_products, meets_supply)
+
+
+@pytest.mark.parametrize("margin, meets", [(0.01, True), (-0.01, False)])
+def test_mix_headroom_against_four_phit(monkeypatch, margin, meets):
+    head = bench.four_phi_mv(TT) + margin
+    monkeypatch.setattr(bench, "simulate", lambda *a, **k: dict(gain=0.9, rejection_db=30.0, idd_ua=50.0,
+                                                                 head_mv=head, vpm_min=0.25, c_max=0.05))
+    assert bench.mix(TT, None)["meets_head"] is meets
+
+
+@pytest.mark.parametrize("bw, meets", [(2.5, True), (2.49, False)])
+def test_bandwidth_limit(monkeypatch, bw, meets):
+    monkeypatch.setattr(bench, "simulate", lambda *a, **k: dict(bw_mhz=bw))
+    assert bench.ac(TT, None)["meets"] is meets
+
+
+def test_simulate_fails_on_a_missing_figure(tmp_path, monkeypatch, fake_ngspice):
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setattr(bench, "header", lambda point, seed=None: "* models")
+    from coemix.benches import opamp
+    real = opamp.run_deck
+    monkeypatch.setattr(bench, "run_deck", lambda folder, deck, timeout=None: real(
+        folder, deck, ngspice=fake_ngspice('echo "gain = 0.9"; echo "idd_ua = 40"')))
+    with pytest.raises(BenchError, match="rejection_db"):
+        bench.simulate("mix", TT, tmp_path, bias="planned")
+
+
+def test_unknown_bias_raises(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    with pytest.raises(BenchError, match="no bias"):
+        bench.cells(tmp_path, TT, bias="ideal")
+
+
+def test_stand_in_names_its_ideal_body_source(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    bench.cells(tmp_path, Point("x", "tt", 27, 0.6, vbody=0.31), bias="planned")
+    text = (tmp_path / "coemix_mixer.spice").read_text()
+    assert text.startswith("* coemix_mixer stand-in: vbody from an ideal source at 0.31 V")
+    assert "vbody vbody vss 0.31" in text
+
+
+# Real runs
+
+@NEEDS_KIT
+def test_real_bandwidth_at_tt(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    print("running the ac bench on the signal path at tt with the planned bias")
+    r = bench.ac(TT, tmp_path, bias="planned")
+    print(f"bw {r['bw_mhz']:.2f} MHz")
+    assert 2.0 < r["bw_mhz"] < 6.0
+
+
+# Misses against the pending list
+
+def mix_result(**misses):
+    r = dict(meets_gain=True, meets_products=True, meets_supply=True, meets_head=True)
+    r.update({f"meets_{key}": False for key in misses})
+    return r
+
+
+def test_mix_misses_name_figure_and_point():
+    ss = bench.POINTS["ss"]
+    results = [(TT, mix_result()), (ss, mix_result(products=True, head=True))]
+    assert bench.mix_misses(results) == [("products", "ss"), ("headroom", "ss")]
+
+
+def test_unlisted_misses(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("# comment coemix:signal_path:gain:tt\ncoemix:signal_path:products:ss  reason\n")
+    misses = [("products", "ss"), ("gain", "tt")]
+    assert bench.unlisted(misses, pending) == ["coemix:signal_path:gain:tt"]
+    assert bench.unlisted(misses[:1], pending) == []
+
+
+def test_unlisted_without_pending_list_raises(tmp_path):
+    with pytest.raises(BenchError, match="no pending list"):
+        bench.unlisted([("gain", "tt")], tmp_path / "pending")
+
+
+def test_ac_misses():
+    results = [(TT, dict(meets=True)), (bench.POINTS["ss"], dict(meets=False))]
+    assert bench.ac_misses(results) == [("bandwidth", "ss")]
