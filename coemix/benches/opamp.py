@@ -13,6 +13,7 @@ import numpy as np
 
 from . import spice
 from ..blocks.opamp import DEVICES, UNIT, UNIT_LENGTH, OpAmp
+from ..blocks.signal_path import CF_SIDE
 from ..primitives.base import environment
 
 CELL = "coemix_opamp"
@@ -28,8 +29,7 @@ UNIT_OHMS = 1e4
 BIAS_UNITS = 30
 BIAS_VOLTS = 0.3
 
-# Loads of the block: C_F side in um of MIM, mean quad current, LO half swing
-CF_SIDE = 7.5
+# Loads of the block: mean quad current, LO half swing
 QUAD_MEAN = 2.7e-6
 LO = 0.2
 
