@@ -308,3 +308,9 @@ def test_unlisted_without_pending_list_raises(tmp_path):
 def test_ac_misses():
     results = [(TT, dict(meets=True)), (bench.POINTS["ss"], dict(meets=False))]
     assert bench.ac_misses(results) == [("bandwidth", "ss")]
+
+
+def test_low_supply_point_judges_the_gain_alone():
+    low = bench.POINTS["tt_low_supply"]
+    assert bench.mix_misses([(low, mix_result(products=True, head=True))]) == []
+    assert bench.mix_misses([(low, mix_result(gain=True))]) == [("gain", "tt_low_supply")]

@@ -27,6 +27,9 @@ POINTS = {name: OPAMP_POINTS[name] for name in SPEC}
 POINTS["ff_hot_high"] = OPAMP_POINTS["ff_hot_high"]
 POINTS["fs_hot_high_low"] = Point("fs_hot_high_low", "fs", 85, 0.63, "low", "low", vbody=0.15)
 
+# The stretch row at a 0.5 V supply, with vbody at the core bench's best there (33.7 dB)
+POINTS["tt_low_supply"] = Point("tt_low_supply", "tt", 27, 0.5, vbody=0.45)
+
 # Lines of the mix bench: the wanted pair, then the pair that the products row judges
 LINES = (("low", 1.95e6), ("high", 2.05e6), ("low3", 1.85e6), ("high3", 2.15e6))
 
@@ -143,14 +146,19 @@ MIX_TARGETS = (("gain", "meets_gain"), ("products", "meets_products"), ("supply_
                ("headroom", "meets_head"))
 
 
+# Points that judge fewer figures: the 0.5 V stretch row holds the gain alone
+JUDGED = {"tt_low_supply": ("gain",)}
+
+
 def mix_misses(results):
-    return [(name, point.name) for point, r in results for name, key in MIX_TARGETS if not r[key]]
+    return [(name, point.name) for point, r in results for name, key in MIX_TARGETS
+            if not r[key] and name in JUDGED.get(point.name, [n for n, _ in MIX_TARGETS])]
 
 
 def print_mix(results):
     print("point,gain,rejection_db,idd_ua,lowest_vpm_minus_vc_mv,four_phit_mv,lowest_vpm,highest_vc,missed")
     for point, r in results:
-        missed = [name for name, key in MIX_TARGETS if not r[key]]
+        missed = [name for name, judged in mix_misses([(point, r)]) if judged == point.name]
         print(f"{point.name},{r['gain']:.3f},{r['rejection_db']:.1f},{r['idd_ua']:.1f},{r['head_mv']:.0f},"
               f"{four_phi_mv(point):.0f},{r['vpm_min']:.3f},{r['c_max']:.3f},{' '.join(missed) or 'none'}")
 
