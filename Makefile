@@ -6,7 +6,7 @@ FIT = build/extract/nfet_01v8_tt_27.json
 PARAMS = build/mixer_params.json
 SWEEP_JOBS ?= 3
 
-.PHONY: all params layouts surface worked-example model-table layout-check wire-lvs res-check sweep opamp opamp-op opamp-budget mix-tt signal-path offset-500 test signoff check clean
+.PHONY: all params layouts surface worked-example model-table layout-check wire-lvs res-check sweep opamp opamp-op opamp-budget reference mix-tt signal-path offset-500 test signoff check clean
 
 all: layouts surface
 
@@ -77,6 +77,14 @@ opamp:
 opamp-budget:
 	$(PYTHON) -m coemix.model.headroom --out doc/opamp_budget.rst
 
+# Reference: every bench at every point, about 17 minutes with three runs at once
+REFERENCE_JOBS ?= 3
+
+reference:
+	status=0; \
+	for bench in op compliance startup loop check fit; do $(PYTHON) -m coemix.benches.reference $$bench --jobs $(REFERENCE_JOBS) || status=1; done; \
+	exit $$status
+
 # Signal path: the shortest mix bench at tt, and every bench at every point; the benches need the netlists of make
 SIGNAL_JOBS ?= 4
 
@@ -85,7 +93,7 @@ mix-tt:
 
 signal-path:
 	status=0; \
-	$(PYTHON) -m coemix.benches.signal_path mix --point tt ss ff sf fs ff_hot_high fs_hot_high_low --jobs $(SIGNAL_JOBS) || status=1; \
+	$(PYTHON) -m coemix.benches.signal_path mix --point tt ss ff sf fs ff_hot_high fs_hot_high_low tt_low_supply --jobs $(SIGNAL_JOBS) || status=1; \
 	for bench in ac noise dc; do $(PYTHON) -m coemix.benches.signal_path $$bench --jobs $(SIGNAL_JOBS) || status=1; done; \
 	for bench in offset shift rg_removed check; do $(PYTHON) -m coemix.benches.signal_path $$bench --point tt --jobs $(SIGNAL_JOBS) || status=1; done; \
 	exit $$status

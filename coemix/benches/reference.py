@@ -13,7 +13,7 @@ import numpy as np
 from . import spice
 from ..blocks.opamp import UNIT, UNIT_LENGTH, OpAmp
 from ..blocks.reference import K, Reference
-from .opamp import BOLTZMANN, POINTS, BenchError, Point, broken, header, render, run_deck, values
+from .opamp import BOLTZMANN, POINTS, BenchError, Point, broken, header, render, run_deck, run_points, values
 
 CELL = "coemix_reference"
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
@@ -592,16 +592,6 @@ def run_fit(runs, jobs):
 
 
 # Command line
-
-def run_points(function, points, jobs, runs):
-    with ThreadPoolExecutor(max_workers=min(jobs, MAX_JOBS)) as pool:
-        futures = [pool.submit(function, point, runs) for point in points]
-        results = []
-        for point, future in zip(points, futures):
-            results.append((point, future.result()))
-            print(f"done {function.__name__} at {point.label()}", file=sys.stderr, flush=True)
-    return results
-
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the bias reference's benches")

@@ -1,7 +1,7 @@
 # Signal-path benches
 import argparse
 import math
-import re
+import shutil
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
@@ -15,7 +15,7 @@ from ..blocks.signal_path import SignalPath
 from ..primitives.base import environment
 from . import spice
 from .opamp import (BIAS_UNITS, BIAS_VOLTS, CORE_PARTS, POINTS as OPAMP_POINTS, BenchError, Point, built, check_loop,
-                    header, line_amplitudes, op_point, read_waveform, run_deck, values)
+                    header, line_amplitudes, op_point, read_waveform, run_deck, run_points, values)
 
 BUILD = Path("build")
 PENDING = Path("signoff/pending")
@@ -381,16 +381,6 @@ def unlisted(misses, pending=PENDING):
 BENCHES = {"mix": (mix, print_mix), "ac": (ac, print_ac), "noise": (noise, print_noise), "dc": (dc, print_dc)}
 
 
-def run_points(function, points, jobs, runs):
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(function, point, runs) for point in points]
-        results = []
-        for point, future in zip(points, futures):
-            results.append((point, future.result()))
-            print(f"done {function.__name__} at {point.label()}", file=sys.stderr, flush=True)
-    return results
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the specification's benches on the schematic signal path")
     parser.add_argument("bench", choices=sorted(BENCHES) + ["offset", "shift", "rg_removed", "check"])
@@ -440,7 +430,6 @@ def main(argv=None):
         return 1
     finally:
         if not args.runs:
-            import shutil
             shutil.rmtree(runs, ignore_errors=True)
 
 
