@@ -314,3 +314,22 @@ def test_low_supply_point_judges_the_gain_alone():
     low = bench.POINTS["tt_low_supply"]
     assert bench.mix_misses([(low, mix_result(products=True, head=True))]) == []
     assert bench.mix_misses([(low, mix_result(gain=True))]) == [("gain", "tt_low_supply")]
+
+
+# Cross-checks
+
+@pytest.mark.parametrize("measured, agrees", [(1.2999, True), (1.3001, False), (0.7001, True), (0.6999, False)])
+def test_check_tolerance(measured, agrees):
+    rows = bench.reduce_checks([("bw", measured, 1.0, 0.3)])
+    assert rows[0]["agrees"] is agrees
+
+
+def test_check_catches_a_factor_of_two():
+    rows = bench.reduce_checks([("bw", 2.0, 1.0, 0.3), ("bw", 1.0, 2.0, 0.3)])
+    assert [r["agrees"] for r in rows] == [False, False]
+
+
+@pytest.mark.parametrize("measured, other", [(float("nan"), 1.0), (1.0, float("inf")), (1.0, 0.0)])
+def test_check_without_a_finite_comparison_raises(measured, other):
+    with pytest.raises(BenchError, match="no finite comparison"):
+        bench.reduce_checks([("x", measured, other, 0.1)])

@@ -11,13 +11,13 @@ from pathlib import Path
 import numpy as np
 
 from ..blocks.opamp import UNIT, UNIT_LENGTH, OpAmp
+from ..blocks.reference import Reference
 from ..blocks.signal_path import SignalPath
 from ..primitives.base import environment
 from . import spice
 from .opamp import (BIAS_UNITS, BIAS_VOLTS, CORE_PARTS, POINTS as OPAMP_POINTS, BenchError, Point, built, check_loop,
                     header, line_amplitudes, op_point, read_waveform, run_deck, run_points, values)
 
-BUILD = Path("build")
 PENDING = Path("signoff/pending")
 TIMEOUT = 1800
 
@@ -55,7 +55,7 @@ vbody vbody vss {vbody:g}
 """
 
 PLANNED_BIAS = "\n".join(
-    ["* planned bias: {volts} V across {units} units, copied into ibias".format(volts=BIAS_VOLTS, units=BIAS_UNITS),
+    [f"* planned bias: {BIAS_VOLTS} V across {BIAS_UNITS} units, copied into ibias",
      f"vbias_ref bias_r0 vss {BIAS_VOLTS}"]
     + [f"XRbias_{k} bias_r{k} bias_r{k + 1} vss sky130_fd_pr__{UNIT} l={UNIT_LENGTH}" for k in range(BIAS_UNITS)]
     + [f"vbias_sense bias_r{BIAS_UNITS} vss 0", "fbias vdd ibias vbias_sense 1"])
@@ -95,7 +95,6 @@ def cells(folder, point, bias="reference", quad=None, core=None):
         parts[2] = (folder / "coemix_core.spice").resolve()
     written = {"coemix_opamp.spice": OpAmp().netlist(), "coemix_signal_path.spice": SignalPath().netlist()}
     if bias == "reference":
-        from ..blocks.reference import Reference
         written["coemix_reference.spice"] = Reference().netlist()
         lines = REFERENCE_BIAS
     elif bias == "planned":
@@ -265,7 +264,7 @@ def reduce_shift(found):
     if stopped == 0:
         raise BenchError("the planted shift read exactly zero with the LO stopped")
     ratio = running / stopped
-    return dict(running_mv=running, stopped_mv=stopped, ratio=ratio, meets=abs(ratio) >= SHIFT_RATIO and ratio > 0)
+    return dict(running_mv=running, stopped_mv=stopped, ratio=ratio, meets=ratio >= SHIFT_RATIO)
 
 
 def print_shift(point, r):
@@ -322,10 +321,11 @@ def check_lines(point, runs):
                 numpy_rejection_db=20 * math.log10(min(low, high) / max(low3, high3)))
 
 
-def check_supply(point, runs, mean_ua):
+def check_supply(point, runs, waveform):
     """The quiescent op-amp current plus the quad's mean current, against the mix bench's idd_ua."""
     summary, table = op_point(point, runs)
-    quad = (np.trapezoid(mean_ua[:, 1], mean_ua[:, 0]) + np.trapezoid(mean_ua[:, 2], mean_ua[:, 0])) / mean_ua[-1, 0]
+    time = waveform[:, 0]
+    quad = (np.trapezoid(waveform[:, 1], time) + np.trapezoid(waveform[:, 2], time)) / time[-1]
     return summary["opamp_ua"] + quad * 1e6
 
 
