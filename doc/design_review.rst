@@ -16,7 +16,7 @@ This table keeps the findings of the design review of the mixer architecture and
      - The quad's common-mode current (about 0.4 µA at the LO zero crossing, 2.7 µA on average and 5.4 µA at the peaks per virtual ground) through R_F alone drops V± into triode, and rejection, bandwidth and offset fail together.
      - high
      - The op-amp holds V± near 0.2 V with an input common-mode loop that supplies the quad's current from matched, degenerated sources.
-     - Not built yet (``coemix:review:1``): a schematic bench of quad, R_F and op-amp that prints the lowest V± − V_C at every corner, then the mix, ac and dc rows.
+     - ``python3 -m coemix.benches.signal_path mix`` runs the core, R_F and the op-amp with the LO running and prints the lowest V± − V_C over the window at every point: at least 154 mV against 103 mV (4φt) at 27 °C and 208 mV against 123 mV at 85 °C (``doc/signal_path.rst``). The mix, ac and dc rows on the laid-out block stay open in ``signoff/pending``.
    * - 2
      - A two-stage Miller op-amp has no bias window at 0.6 V: its nfet_01v8_lvt second stage needs 0.47 to 0.52 V of gate-source voltage.
      - high
@@ -26,7 +26,7 @@ This table keeps the findings of the design review of the mixer architecture and
      - Biasing everything from φt/R takes the supply current past 150 µA at 85 °C with low resistors.
      - high
      - Every budget is set at its worst crossing, at most 90 µA at tt, and only the tuning loop's target follows φt/R.
-     - Not built yet (``coemix:review:3``): the supply_current row at the five corners and the hot crossing at 0.63 V with low resistors.
+     - ``python3 -m coemix.benches.signal_path mix`` at the five corners and at ff and fs with 85 °C, 0.63 V and low resistors: 48.9 µA at tt and at most 92.5 µA (fs, 85 °C), against 150 µA. The tuning loop's share is not in it yet. The reference's op-amp bias is nearly flat (``doc/reference.rst``).
    * - 4
      - A 25 MHz op-amp leaves 37° to 56° of phase margin in the R_F loop with the real input capacitance.
      - medium
@@ -36,12 +36,12 @@ This table keeps the findings of the design review of the mixer architecture and
      - The ac bench held the LO at +0.2 V, half its peak, and read a bandwidth two to three times too high.
      - medium
      - The ac and noise benches hold lo_p at VDD/2 + 0.2 V and lo_n at VDD/2 − 0.2 V, derived from the supply.
-     - Not built yet (``coemix:review:5``): a test of the rendered benches' source levels, and the bandwidth row.
+     - ``tests/test_signal_path.py`` reads the rendered ac and noise decks and checks the LO levels at 0.5, 0.57 and 0.6 V. ``python3 -m coemix.benches.signal_path ac`` gives 2.61 to 4.93 MHz at the five corners.
    * - 6
      - With the LO stopped, the offset bench reads a quad VT shift at a third, and an op-amp offset at a fourteenth, of its running value.
      - medium
      - offset_mv is the mean of out_p − out_n over two LO periods with the LO running and no rf tone.
-     - Not built yet (``coemix:review:6``): the offset row and a planted VT shift that the running bench reads at several times the stopped value.
+     - ``python3 -m coemix.benches.signal_path shift`` raises M1's threshold by 2 mV in a copy of the quad's netlist and reads it with the LO running and stopped: 8.95 mV against 2.56 mV at tt, 3.49 times, against at least 3. ``python3 -m coemix.benches.signal_path offset`` runs 40 samples with the LO running (``mixer:spec:offset`` misses, see ``doc/signal_path.rst``).
    * - 7
      - Opening one R_G lowers the gain only from 0.90 to about 0.48 V/V, so a slightly larger R_F hides it.
      - medium
@@ -107,4 +107,4 @@ Review of the op-amp plan
      - A φt/R target matched at 27 °C leaves 85 °C at about 33 dB, because the null current rises faster than φt.
      - medium
      - The tuning loop's target carries a PTAT² term fitted at 0, 27 and 85 °C.
-     - Not built yet (``coemix:review:13``): the reference bench.
+     - ``python3 -m coemix.benches.reference fit`` finds the null current with the core bench at 0, 27 and 85 °C and sets the target a·I_P + b·I_P²/I_B against it. itune is within 1.6 % of the null current at all three (``doc/reference.rst``). The silicon case waits on a resistor model with its body temperature coefficient (``coemix:reference:silicon_temperature``).

@@ -306,7 +306,7 @@ These were not run:
 
 - Mismatch. The readout of the ``rv`` current at node s subtracts two mirror copies, and the translinear loop carries four devices, so both need a Monte Carlo run.
 - The temperature behaviour with a resistor model that carries the body coefficient (see above).
-- The whole op-amp as the load of iopamp. The benches use its diode ``mb`` only, and the op-amp's own benches still use the planned bias source. The spread of iopamp, 0.77 to 1.27 µA, has not been run through them.
+- The whole op-amp as the load of iopamp in these benches, which use its diode ``mb`` only. The signal-path benches (doc/signal_path.rst) run the whole op-amp from this cell at the five corners and two hot crossings, at 27 and 85 °C. The op-amp's own benches still use the planned bias source, so the spread of iopamp, 0.77 to 1.27 µA, has not been run through them.
 - Supply rejection, noise and the settling of the outputs after a supply step.
 - The start-up states at 0.63 V (the loop sweep covers them) and the start-up runs at 27 °C other than tt.
 - A layout and its extracted netlist. Layout will add the n-well to substrate junctions of the three wells on p, q and o, which the schematic does not hold.

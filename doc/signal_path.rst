@@ -1,0 +1,200 @@
+The signal path
+===============
+
+The signal path is the mixer without its tuning loop: the core (quad with R_S and R_G), R_F with C_F, and the op-amp, biased from the project's reference. It is the first time the loop of the core, R_F and the op-amp is closed with the quad's common-mode current flowing, so its benches show how the parts of the earlier issues work together at schematic level. The layout comes with the block.
+
+The cell is ``coemix_signal_path``, made by ``coemix.blocks.signal_path.SignalPath`` from the template ``coemix/templates/signal_path.spice.j2``. It has no ideal element.
+
+Ports
+-----
+
+======  ===============================================================
+Port    Net
+======  ===============================================================
+rf_p    resistor input, biased at VDD/2 by the source that drives it
+rf_n    resistor input
+lo_p    quad gates of M1 and M4, biased at VDD/2
+lo_n    quad gates of M2 and M3
+out_p   output; R_F and C_F return it to V−
+out_n   output; R_F and C_F return it to V+
+vbody   p-well of the quad, driven by the tuning loop in the block
+ibias   the op-amp's bias current, about 1 µA into the op-amp
+vdd     0.6 V supply
+vss     ground and substrate
+======  ===============================================================
+
+Parts
+-----
+
+========  ==================  ===========================================================
+Instance  Cell or device      Nets
+========  ==================  ===========================================================
+xcore     coemix_core         rf_p rf_n V+ V− lo_p lo_n vbody vdd vss
+xrf       coemix_res_rf       R_F of 30 units from out_p to V− and from out_n to V+
+XCFp      cap_mim_m3_1        C_F of 7.5 µm × 7.5 µm (117 fF) from out_p to V−
+XCFn      cap_mim_m3_1        C_F from out_n to V+
+xoa       coemix_opamp        V+ V− out_p out_n ibias vdd vss
+========  ==================  ===========================================================
+
+The specification's benches
+---------------------------
+
+The benches are the decks that signoff will run on the laid-out block, with the figure names of ``signoff/mixer.limits.toml``. ``make`` renders them into ``build/benches/`` from ``coemix/templates/{mix,ac,dc,noise}.sp.j2``. Each deck instantiates ``coemix_mixer`` by its eight ports (rf_p rf_n lo_p lo_n out_p out_n vdd vss), takes its supply from ``{vdd}``, loads each output with 1 pF and prints its figures as ``name = value``.
+
+=====  =================================  ======================================================================
+Bench  Figures                            Method
+=====  =================================  ======================================================================
+mix    gain, rejection_db, idd_ua         Transient of 60 µs with rf at VDD/2 ± 0.1 V at 2 MHz and lo at VDD/2 ± 0.2 V at 50 kHz. Each line's amplitude is summed over the last 40 µs (two LO periods, a whole number of periods of every line). gain is the sum of the 2 MHz ± 50 kHz lines over 0.2 V, and rejection_db the weaker of them over the stronger 2 MHz ± 150 kHz line. idd_ua is the mean vdd current over the same window.
+ac     bw_mhz                             AC from the rf pair to the output pair with lo_p at VDD/2 + 0.2 V and lo_n at VDD/2 − 0.2 V. The −3 dB point against the 10 kHz value.
+dc     offset_mv                          As mix, with the rf pins at VDD/2 and no tone. The mean of out_p − out_n over the window, in mV.
+noise  vin_nv                             Noise at 2 MHz with the gates held as in ac, referred to the differential rf input.
+=====  =================================  ======================================================================
+
+The LO levels of the ac and noise decks are written as ``{vdd/2+0.2}`` and ``{vdd/2-0.2}``, so they follow the supply (design review, finding 5). ``tests/test_signal_path.py`` reads both rendered decks and checks the levels at 0.5, 0.57 and 0.6 V.
+
+The stand-in block
+------------------
+
+Until the tuning loop exists, ``python3 -m coemix.benches.signal_path`` runs these decks on a stand-in ``coemix_mixer`` that it writes into each run folder. The stand-in holds the signal path, the reference ``coemix_reference`` on ibias, a 0.3 V source as the load of the reference's tuning target, and an ideal source on vbody. Each point takes vbody from the study's tuned sweep, and every run prints the value it used. The bench composes each deck as signoff does: title line, the kit's model cards for the point's process, resistor and capacitor corner, ``.temp``, ``.param vdd`` and the cells' netlists, then the deck.
+
+=================  =======  ======  ======  ===============  =========
+Point              Process  Temp    Supply  Resistors, caps  vbody (V)
+=================  =======  ======  ======  ===============  =========
+tt                 tt       27 °C   0.6 V   typical          0.30
+ss                 ss       27 °C   0.6 V   high             0.35
+ff                 ff       27 °C   0.6 V   low              0.25
+sf                 sf       27 °C   0.6 V   typical          0.20
+fs                 fs       27 °C   0.6 V   typical          0.40
+ff_hot_high        ff       85 °C   0.63 V  low              0.00
+fs_hot_high_low    fs       85 °C   0.63 V  low              0.15
+=================  =======  ======  ======  ===============  =========
+
+The last two points are the hot crossings of finding 3. The study's vbody values were found with typical resistors, so at ss and ff, whose resistors are at their extremes, they are not the values that the tuning loop will find (see Products below).
+
+Results
+-------
+
+Every table below comes from the command above it, run with the reference on ibias (the default ``--bias reference``). ``--bias planned`` puts the op-amp bench's planned source (0.3 V across 30 units, copied into ibias) in its place.
+
+Mix
+~~~
+
+``python3 -m coemix.benches.signal_path mix --point tt ss ff sf fs ff_hot_high fs_hot_high_low tt_low_supply`` runs 8 decks of about 4 minutes each. Besides the specification's figures it probes V± and the C nodes inside the stand-in and prints the lowest V± − V_C over the window, which finding 1 of the design review requires to stay at least 4φt.
+
+===============  =====  =================  ===========  ====================  ========  =============  ===============
+Point            gain   rejection_db (dB)  idd_ua (µA)  Lowest V± − V_C (mV)  4φt (mV)  Lowest V± (V)  Highest V_C (V)
+===============  =====  =================  ===========  ====================  ========  =============  ===============
+tt               0.922  29.4               48.9         170                   103       0.234          0.065
+ss               0.836  24.3               39.2         154                   103       0.220          0.067
+ff               0.899  42.8               62.6         186                   103       0.247          0.062
+sf               0.942  29.5               41.2         156                   103       0.219          0.064
+fs               0.898  27.6               58.7         175                   103       0.240          0.066
+ff_hot_high      0.819  39.2               79.4         208                   123       0.270          0.063
+fs_hot_high_low  0.783  34.5               92.5         218                   123       0.278          0.061
+tt_low_supply    0.616  20.8               36.9         105                   103       0.166          0.062
+===============  =====  =================  ===========  ====================  ========  =============  ===============
+
+The gain meets 0.5 V/V at every point, and the supply current stays well under 150 µA, so finding 3 holds at its hot crossings. The quad keeps V± − V_C above 4φt everywhere, so the input common-mode path holds the virtual grounds while the quad's current flows (finding 1). The tt_low_supply row is the stretch row at 0.5 V, which judges only the gain (vbody 0.45 V, the core bench's best at that supply).
+
+**Products.** The rejection meets 25 dB at every corner except ss, where it reads 24.3 dB. The budget plans at least 35 dB from the core and 40 dB between the op-amp's products and its tones, and tt, ss, sf and fs fall well short of what those two shares give together. Two things set it:
+
+- The op-amp. With the quad's common-mode waveform on the virtual grounds, the op-amp alone puts its products 25 to 36 dB under its tones (``coemix:opamp:products_with_waveform``, doc/opamp.rst), because its loop gain at 2 MHz is small and the 100 kHz common mode modulates it. At tt the core alone gives 36.9 dB with ideal virtual grounds at 0.27 V (``python3 -m coemix.benches.core_mix --vv 0.27 --vb 0.3``), and the whole path 29.4 dB.
+- The stand-in's vbody. The study's values hold with typical resistors. At ss, with high resistors, the null needs a lower vbody. With the planned bias source the ss point gives 24.5 dB at 0.35 V, 27.5 dB at 0.325 V and 31.3 dB at 0.30 V (``python3 -m coemix.benches.signal_path mix --point ss --bias planned --vbody 0.30``). The tuning loop's target follows 1/R, so it should move vbody the same way, but that is not shown until the loop is built. The miss is listed as ``coemix:signal_path:products:ss``.
+
+Bandwidth
+~~~~~~~~~
+
+``python3 -m coemix.benches.signal_path ac`` (5 decks, about 5 s each):
+
+=====  ========
+Point  bw (MHz)
+=====  ========
+tt     3.55
+ss     2.61
+ff     4.93
+sf     3.40
+fs     3.54
+=====  ========
+
+Every corner meets 2.5 MHz, ss by 0.11 MHz. The hand value 1/(2π·R_F·C_F) is 4.53 MHz at tt (see Cross-checks). The bandwidth falls short of it because the op-amp's loop gain near 2 to 4 MHz is small.
+
+Noise
+~~~~~
+
+``python3 -m coemix.benches.signal_path noise`` (a stretch row with no limit):
+
+=====  ===============
+Point  vin (nV/√Hz)
+=====  ===============
+tt     678
+ss     821
+ff     578
+sf     691
+fs     682
+=====  ===============
+
+Offset
+~~~~~~
+
+``python3 -m coemix.benches.signal_path dc`` reads 0.00 mV at all five corners, because the schematic is symmetric and carries no mismatch. ``python3 -m coemix.benches.signal_path offset --point tt`` runs the dc deck 40 times with the kit's mismatch switched on and seeds 1 to 40, and takes the mean and sample sigma.
+
+=====  =======  =========  ==========  ================  ================  ======
+Point  Samples  Mean (mV)  Sigma (mV)  Mean − 3σ (mV)    Mean + 3σ (mV)    Target
+=====  =======  =========  ==========  ================  ================  ======
+tt     40       1.51       24.70       −72.60            75.62             missed
+=====  =======  =========  ==========  ================  ================  ======
+
+The offset row misses by almost a factor of two. The op-amp alone has an output offset sigma of 23.8 mV with the quad's mean current as its load (``coemix:opamp:offset``), so it is nearly all of this. Its sources carry 14.2 mV of it, and the body-driven input pair, whose threshold mismatch reaches the input divided by n − 1, the rest. The quad's own share (3 mV in the budget) is not separated in this run.
+
+Planted threshold shift
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``python3 -m coemix.benches.signal_path shift --point tt`` writes a copy of the quad's netlist in which the 12 fingers of M1 (C+ to V+, gate lo_p) take their gate through a −2 mV source, which raises their threshold by 2 mV. It runs the dc deck with and without the shift, once with the LO running and once with the LO held at VDD/2, and reads the change of the offset.
+
+=====  ==========  ==================  ==================  =====  ======
+Point  Shift (mV)  Read, running (mV)  Read, stopped (mV)  Ratio  Target
+=====  ==========  ==================  ==================  =====  ======
+tt     2           8.954               2.564               3.49   met
+=====  ==========  ==================  ==================  =====  ======
+
+The running bench reads the shift at 3.49 times the stopped value, against at least 3 for finding 6 of the design review. The design review's own case read 9.3 mV against 2.6 mV.
+
+Both R_G removed
+~~~~~~~~~~~~~~~~
+
+``python3 -m coemix.benches.signal_path rg_removed --point tt`` runs the mix deck on the signal path and on a copy of the core's netlist in which the shared R_G strap ends on a floating net, which is the paper's R_G removed case and the ``rg_strap_open`` fault.
+
+=====  =====  ==================  ==========
+Point  gain   gain, R_G removed   gain_ratio
+=====  =====  ==================  ==========
+tt     0.922  0.0068              135
+=====  =====  ==================  ==========
+
+The stretch row asks for a ratio of 5. The gain falls much further than the design review's 0.05 to 0.07 V/V, which assumed ideal virtual grounds. Without R_G, node C sits near VDD/2, above V±, so the rf bias current flows into the virtual grounds and the op-amp's small sinks cannot take it. V± then rise to C, and the quad stops conducting.
+
+Cross-checks
+~~~~~~~~~~~~
+
+``python3 -m coemix.benches.signal_path check --point tt`` compares each kind of figure that the benches compute with a second method. It runs with the planned bias source, so that the supply current can be summed from the op-amp bench.
+
+===============================================================  =========  =============  =====  =========
+Check                                                            Bench      Second method  Ratio  Tolerance
+===============================================================  =========  =============  =====  =========
+gain, deck's sums against numpy's                                0.921      0.9211         1.000  1 %
+rejection_db, deck's sums against numpy's                        29.55 dB   29.55 dB       1.000  1 %
+bw_mhz against 1/(2π·R_F·C_F)                                    3.568 MHz  4.534 MHz      0.787  30 %
+idd_ua against the op-amp's supply plus the quad's mean current  46.69 µA   46.72 µA       1.000  5 %
+===============================================================  =========  =============  =====  =========
+
+- The line amplitudes of the mix deck are sums over the window inside ngspice. The check writes out_p − out_n of the same window and sums it again in numpy (``coemix.benches.opamp.line_amplitudes``), which catches a wrong factor, line or sign.
+- R_F and C_F are measured at tt by the op-amp's loop check. The bandwidth lies 21 % under the hand value, because the op-amp's loop gain at a few MHz is small. The 30 % window still catches a factor of two.
+- The op-amp's operating-point bench gives its supply current with the quad's mean current as its load, and the quad's mean current comes from the committed waveform of the core bench (``tests/cases/quad_cm_waveform.csv``). Their sum is the branch currents of the block, which the mix deck's mean vdd current must match.
+
+Not run
+-------
+
+- The tuning loop. vbody comes from an ideal source at every point, and the loop's share of the supply current (4 µA in the budget) is missing from idd_ua.
+- The crossings at 0 °C and at 0.57 V, other than the stretch row at 0.5 V. The spec corners and the two hot crossings of finding 3 are the only points.
+- Mismatch at corners other than tt, and the 500-sample run (``make offset-500``).
+- The quad's own offset share, and the offset with the planted shift at corners other than tt.
+- The block's layout, its extraction and signoff's runs of these decks. ``signoff/mixer.toml`` names no bench yet, because its schematic and layout are empty until the block exists.
