@@ -6,7 +6,7 @@ FIT = build/extract/nfet_01v8_tt_27.json
 PARAMS = build/mixer_params.json
 SWEEP_JOBS ?= 3
 
-.PHONY: all params layouts surface worked-example model-table layout-check wire-lvs res-check sweep opamp opamp-op opamp-budget reference mix-tt signal-path offset-500 test signoff check clean
+.PHONY: all params layouts surface worked-example model-table layout-check wire-lvs res-check sweep opamp opamp-op opamp-budget reference reference-op mix-tt signal-path offset-500 test signoff check clean
 
 all: layouts surface
 
@@ -77,8 +77,12 @@ opamp:
 opamp-budget:
 	$(PYTHON) -m coemix.model.headroom --out doc/opamp_budget.rst
 
-# Reference: every bench at every point, about 17 minutes with three runs at once
+# Reference: the operating point at every point with the hand check, and every bench, about 17 minutes with three runs at once
 REFERENCE_JOBS ?= 3
+
+reference-op:
+	$(PYTHON) -m coemix.benches.reference op --jobs $(REFERENCE_JOBS)
+	$(PYTHON) -m coemix.benches.reference check
 
 reference:
 	status=0; \
@@ -111,7 +115,7 @@ signoff:
 
 check: all
 	$(PYTHON) -m pytest -q
-	$(MAKE) layout-check wire-lvs res-check model-table worked-example opamp-op mix-tt sweep
+	$(MAKE) layout-check wire-lvs res-check model-table worked-example opamp-op reference-op mix-tt sweep
 	signoff run signoff/primitives.toml
 	signoff run signoff/mixer.toml
 

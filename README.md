@@ -76,7 +76,7 @@ Only a run whose last line is `SIGNOFF PASS` is signed off. A run that ends in `
 | tests/ | pytest, with inputs in tests/cases and planted faults in tests/faults |
 | doc/ | user guide pages, reports and the design review table |
 
-`make` also runs the device fit and the sizing, which take about three minutes of ngspice runs, and `make check` runs the tests, the own checks (`layout-check`, `wire-lvs`, `res-check`, `model-table`, `worked-example`), the op-amp's operating point at tt (`opamp-op`), the mix bench on the signal path at tt (`mix-tt`, about four minutes), the size sweep and both sign-off configurations.
+`make` also runs the device fit and the sizing, which take about three minutes of ngspice runs, and `make check` runs the tests, the own checks (`layout-check`, `wire-lvs`, `res-check`, `model-table`, `worked-example`), the op-amp's operating point at tt (`opamp-op`), the reference's operating point and hand check (`reference-op`), the mix bench on the signal path at tt (`mix-tt`, about five minutes), the size sweep and both sign-off configurations.
 
 ## Op-amp
 
@@ -84,7 +84,7 @@ The op-amp (`coemix_opamp`, doc/opamp.rst) exists at schematic level. `make opam
 
 ## Reference and signal path
 
-The bias reference (`coemix_reference`, doc/reference.rst) gives the op-amp its bias current and the tuning loop its target. `make reference` runs its operating point, output compliance, start-up, loop and hand check, and the fit of its target against the core's null current, in about 17 minutes.
+The bias reference (`coemix_reference`, doc/reference.rst) gives the op-amp its bias current and the tuning loop its target. `make reference-op` runs its operating point at every corner, temperature and supply with its hand check, in about 15 s. `make reference` also runs its output compliance, start-up and loop benches and the fit of its target against the core's null current, in about 17 minutes.
 
 The signal path (`coemix_signal_path`, doc/signal_path.rst) is the core, R_F with C_F and the op-amp, biased from the reference. `make` renders the specification's mix, ac, dc and noise decks into build/benches/, and `python3 -m coemix.benches.signal_path` runs them on the signal path with vbody from an ideal source until the tuning loop exists. `make signal-path` runs every bench at every point, the 40-sample offset, the planted threshold shift, the run with both R_G removed and the cross-checks, which takes about 40 minutes on eight cores. `make offset-500` runs 500 offset samples. A missed figure fails the mix and ac benches unless `signoff/pending` lists it as `coemix:signal_path:FIGURE:POINT`.
 
