@@ -55,7 +55,7 @@ The LO levels of the ac and noise decks are written as ``{vdd/2+0.2}`` and ``{vd
 The stand-in block
 ------------------
 
-Until the tuning loop exists, ``python3 -m coemix.benches.signal_path`` runs these decks on a stand-in ``coemix_mixer`` that it writes into each run folder. The stand-in holds the signal path, the reference ``coemix_reference`` on ibias, a 0.3 V source as the load of the reference's tuning target, and an ideal source on vbody. Each point takes vbody from the study's tuned sweep, and every run prints the value it used. The bench composes each deck as signoff does: title line, the kit's model cards for the point's process, resistor and capacitor corner, ``.temp``, ``.param vdd`` and the cells' netlists, then the deck.
+Until the tuning loop exists, ``python3 -m coemix.benches.signal_path`` runs these decks on a stand-in ``coemix_mixer`` that it writes into each run folder. The stand-in holds the signal path, the reference ``coemix_reference`` on ibias, a 0.3 V source as the load of the reference's tuning target, and an ideal source on vbody. Each point takes vbody from the study's tuned sweep, and every run prints the value it used. The bench composes each deck as signoff does: title line, the kit's model cards for the point's process, resistor and capacitor corner, ``.temp``, ``.param vdd`` and the cells' netlists, then the deck. As a trial, ``signoff sim`` ran the rendered ac and noise decks unchanged at tt on the schematic of the same stand-in, from a temporary configuration outside the project that named the decks and the stand-in's netlist. It printed bw_mhz = 3.5518 and vin_nv = 678.09, the values of this bench. The mix and dc decks were not tried that way.
 
 =================  =======  ======  ======  ===============  =========
 Point              Process  Temp    Supply  Resistors, caps  vbody (V)
