@@ -10,9 +10,10 @@ from pathlib import Path
 
 import numpy as np
 
-from . import spice
+from . import quad_mix, spice
 from ..blocks.opamp import UNIT, UNIT_LENGTH, OpAmp
 from ..blocks.reference import K, Reference
+from .core_mix import netlists, simulate
 from .opamp import BOLTZMANN, POINTS, BenchError, Point, broken, header, render, run_deck, run_points, values
 
 CELL = "coemix_reference"
@@ -498,15 +499,12 @@ def edge(bodies, rejections):
 
 
 def null_sweep(temp, runs, jobs):
-    from .core_mix import netlists, simulate
-    from .quad_mix import BenchError as CoreError
-    from .quad_mix import check_kit, sweep
     try:
-        library, corners = check_kit(["tt"])
+        library, corners = quad_mix.check_kit(["tt"])
         includes = netlists("schematic")
         centre = NULL_START[temp]
         for move in range(NULL_MOVES + 1):
-            bodies = sweep(centre - NULL_HALF, centre + NULL_HALF, NULL_STEP)
+            bodies = quad_mix.sweep(centre - NULL_HALF, centre + NULL_HALF, NULL_STEP)
             points = [dict(netlist="schematic", corner="tt", temp=temp, vdd=0.6, vv=NULL_VV, vb=vb) for vb in bodies]
             with ThreadPoolExecutor(min(jobs, MAX_JOBS)) as pool:
                 results = list(pool.map(lambda point: simulate(point, runs, library, corners, includes), points))
@@ -519,7 +517,7 @@ def null_sweep(temp, runs, jobs):
                 vertex, null = null_current(bodies, rejections, grounds)
                 return dict(temp=temp, body=vertex, null=null * 1e-6, rows=list(zip(bodies, rejections, grounds)))
             centre += side * NULL_HALF
-    except CoreError as error:
+    except quad_mix.BenchError as error:
         raise BenchError(f"core bench: {error}") from None
     raise BenchError(f"the best rejection at {temp:g} C stays at the edge after {NULL_MOVES} moves of the sweep")
 
