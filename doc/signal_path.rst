@@ -94,7 +94,7 @@ fs_hot_high_low  0.783  34.5               92.5         218                   12
 tt_low_supply    0.616  20.8               36.9         105                   103       0.166          0.062
 ===============  =====  =================  ===========  ====================  ========  =============  ===============
 
-The gain meets 0.5 V/V at every point, and the supply current stays well under 150 µA, so finding 3 holds at its hot crossings. The quad keeps V± − V_C above 4φt everywhere, so the input common-mode path holds the virtual grounds while the quad's current flows (finding 1). The tt_low_supply row is the stretch row at 0.5 V, which judges only the gain (vbody 0.45 V, the core bench's best at that supply).
+The gain meets 0.5 V/V at every point, and the supply current stays well under 150 µA, so finding 3 holds at its hot crossings. The quad keeps V± − V_C above 4φt everywhere, so the input common-mode path holds the virtual grounds while the quad's current flows (finding 1). At tt the op-amp's own cmload bench, which replays the core's waveform without the rf tone, gives 195 mV for the same figure (doc/opamp.rst). The mix deck also carries the rf tone, which moves node C. The difference was not traced further. The tt_low_supply row is the stretch row at 0.5 V, which judges only the gain (vbody 0.45 V, the core bench's best at that supply).
 
 **Products.** The rejection meets 25 dB at every corner except ss, where it reads 24.3 dB. The budget plans at least 35 dB from the core and 40 dB between the op-amp's products and its tones, and tt, ss, sf and fs fall well short of what those two shares give together. Two things set it:
 
