@@ -99,7 +99,7 @@ The gain meets 0.5 V/V at every point, and the supply current stays well under 1
 **Products.** The rejection meets 25 dB at every corner except ss, where it reads 24.3 dB. The budget plans at least 35 dB from the core and 40 dB between the op-amp's products and its tones, and tt, ss, sf and fs fall well short of what those two shares give together. Two things set it:
 
 - The op-amp. With the quad's common-mode waveform on the virtual grounds, the op-amp alone puts its products 25 to 36 dB under its tones (``coemix:opamp:products_with_waveform``, doc/opamp.rst), because its loop gain at 2 MHz is small and the 100 kHz common mode modulates it. At tt the core alone gives 36.9 dB with ideal virtual grounds at 0.27 V (``python3 -m coemix.benches.core_mix --vv 0.27 --vb 0.3``), and the whole path 29.4 dB.
-- The stand-in's vbody. The study's values hold with typical resistors. At ss, with high resistors, the null needs a lower vbody. With the planned bias source the ss point gives 24.5 dB at 0.35 V, 27.5 dB at 0.325 V and 31.3 dB at 0.30 V (``python3 -m coemix.benches.signal_path mix --point ss --bias planned --vbody 0.30``). The tuning loop's target follows 1/R, so it should move vbody the same way, but that is not shown until the loop is built. The miss is listed as ``coemix:signal_path:products:ss``.
+- The stand-in's vbody. The study's values hold with typical resistors. At ss, with high resistors, the null needs a lower vbody. At 0.30 V the ss point gives 30.7 dB (``python3 -m coemix.benches.signal_path mix --point ss --vbody 0.30``). With the planned bias source it gives 24.5 dB at 0.35 V, 27.5 dB at 0.325 V and 31.3 dB at 0.30 V. The tuning loop's target follows 1/R, so it should move vbody the same way, but that is not shown until the loop is built. The miss is listed as ``coemix:signal_path:products:ss``.
 
 Bandwidth
 ~~~~~~~~~
