@@ -67,9 +67,10 @@ sf                 sf       27 °C   0.6 V   typical          0.20
 fs                 fs       27 °C   0.6 V   typical          0.40
 ff_hot_high        ff       85 °C   0.63 V  low              0.00
 fs_hot_high_low    fs       85 °C   0.63 V  low              0.15
+tt_low_supply      tt       27 °C   0.5 V   typical          0.45
 =================  =======  ======  ======  ===============  =========
 
-The last two points are the hot crossings of finding 3. The study's vbody values were found with typical resistors, so at ss and ff, whose resistors are at their extremes, they are not the values that the tuning loop will find (see Products below).
+ff_hot_high and fs_hot_high_low are the hot crossings of finding 3, and tt_low_supply is the stretch row at 0.5 V. The study's vbody values were found with typical resistors, so at ss and ff, whose resistors are at their extremes, they are not the values that the tuning loop will find (see Products below).
 
 Results
 -------
