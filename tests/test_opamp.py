@@ -545,3 +545,34 @@ def test_real_op_point_at_tt(tmp_path, monkeypatch):
     assert abs(summary["outp"] - 0.3) < 0.040
     assert summary["opamp_ua"] < 70.0
     assert [row["name"] for row in table] == OpAmp().supply_devices()
+
+
+# Sized variants
+
+def test_scaled_multiplies_only_the_named_devices():
+    opamp = bench.scaled(["mp1a,mp1b=2,2", "msa=1,3"])
+    rows = {row[0]: row for row in opamp.mos}
+    base = {row[0]: row for row in OpAmp().mos}
+    assert rows["mp1a"][6:] == (base["mp1a"][6] * 2, base["mp1a"][7] * 2)
+    assert rows["msa"][6:] == (base["msa"][6], base["msa"][7] * 3)
+    assert rows["msb"] == base["msb"]
+    opamp.netlist()
+
+
+@pytest.mark.parametrize("size, message", [
+    ("mp1a=2", "cannot read"), ("mp1a,=2,2", "cannot read"), ("=2,2", "cannot read"), ("mp1a=x,2", "cannot read"),
+    ("mp1a=0,2", "positive"), ("mp1a=2,-1", "positive"), ("nokit=2,2", "no device"),
+])
+def test_scaled_refuses_a_bad_size(size, message):
+    with pytest.raises(BenchError, match=message):
+        bench.scaled([size])
+
+
+def test_scaled_refuses_a_device_twice():
+    with pytest.raises(BenchError, match="twice"):
+        bench.scaled(["mp1a=2,2", "mp1a,mp1b=1,3"])
+
+
+def test_size_only_for_op_and_offset():
+    with pytest.raises(SystemExit):
+        bench.main(["loop", "--size", "mp1a=2,2"])

@@ -250,10 +250,10 @@ def reduce_op(point, log, devices):
     return summary, table
 
 
-def op_point(point, runs):
+def op_point(point, runs, opamp=None):
     folder = Path(tempfile.mkdtemp(prefix=f"op_{point.name}_", dir=runs))
-    devices = device_rows()
-    deck = render(folder, "opamp_op.sp.j2", dict(common(point, folder), nodes=NODES, devices=devices))
+    devices = device_rows(opamp)
+    deck = render(folder, "opamp_op.sp.j2", dict(common(point, folder, opamp=opamp), nodes=NODES, devices=devices))
     return reduce_op(point, run_deck(folder, deck), devices)
 
 
@@ -669,6 +669,31 @@ wrdata waveform.txt ip in v(xcore.cp) v(xcore.cn)
           flush=True)
 
 
+# Sized variants, for trials of the offset
+
+def scaled(sizes, opamp=None):
+    """A copy of the op-amp whose named devices have W and L multiplied, each size written NAMES=W,L."""
+    opamp = opamp or OpAmp()
+    names = {row[0] for row in opamp.mos}
+    factors = {}
+    for text in sizes:
+        match = re.fullmatch(rf"([a-z0-9_]+(?:,[a-z0-9_]+)*)=({NUMBER}),({NUMBER})", text)
+        if not match:
+            raise BenchError(f"cannot read the size {text!r}; write NAMES=W,L, for example mp1a,mp1b=2,2")
+        width, length = float(match.group(2)), float(match.group(3))
+        if not (math.isfinite(width) and math.isfinite(length) and width > 0 and length > 0):
+            raise BenchError(f"the size {text!r} needs positive factors")
+        for name in match.group(1).split(","):
+            if name not in names:
+                raise BenchError(f"the op-amp has no device {name!r}")
+            if name in factors:
+                raise BenchError(f"the device {name!r} is scaled twice")
+            factors[name] = (width, length)
+    mos = [(name, kind, d, g, s, b, w * factors.get(name, (1, 1))[0], l * factors.get(name, (1, 1))[1])
+           for name, kind, d, g, s, b, w, l in opamp.mos]
+    return OpAmp(mos=mos)
+
+
 # Command line
 
 BENCHES = {
@@ -698,14 +723,19 @@ def main(argv=None):
     parser.add_argument("--scale", type=float, default=1.0, help="tone amplitude over the wanted level")
     parser.add_argument("--waveform", action="store_true",
                         help="run the two tones over the quad's common-mode current instead of its mean")
+    parser.add_argument("--size", action="append", default=[], metavar="NAMES=W,L",
+                        help="multiply the W and L of these devices, for a trial of the op and offset benches")
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--runs", type=Path, help="keep the run folders here (default: removed)")
     args = parser.parse_args(argv)
+    if args.size and args.bench not in ("op", "offset"):
+        parser.error("only the op and offset benches take --size")
 
     runs = args.runs or Path(tempfile.mkdtemp(prefix="opamp_"))
     runs.mkdir(parents=True, exist_ok=True)
     points = [POINTS[name] for name in args.point]
     try:
+        opamp = scaled(args.size) if args.size else None
         if args.bench == "waveform":
             make_waveform(runs)
             return 0
@@ -714,7 +744,7 @@ def main(argv=None):
         if args.bench == "offset":
             point = points[0]
             with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-                samples = list(pool.map(lambda seed: offset_sample(point, runs, seed),
+                samples = list(pool.map(lambda seed: offset_sample(point, runs, seed, opamp),
                                         range(1, args.samples + 1)))
             print_offset(point, samples)
             return 0
@@ -722,6 +752,9 @@ def main(argv=None):
         if args.bench == "twotone":
             function = lambda point, folder: two_tone(point, folder, args.scale, args.waveform)
             function.__name__ = "two_tone"
+        if args.bench == "op":
+            function = lambda point, folder: op_point(point, folder, opamp)
+            function.__name__ = "op_point"
         report(run_points(function, points, args.jobs, runs))
         return 0
     except (BenchError, spice.SpiceError) as error:
