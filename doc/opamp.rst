@@ -292,7 +292,7 @@ Over the waveform the products rise to 25 to 36 dB under the tones at all but on
 Offset
 ~~~~~~
 
-``python3 -m coemix.benches.opamp offset --point tt`` runs 40 mismatch samples (seeds 1 to 40, the kit's tt corner with its mismatch switch on) with V± loaded by the quad's mean current, and reads out_p − out_n. It also sums the current of the sources less the sinks into each virtual ground and multiplies their difference by the sample's own R_F, which is the sources' share (finding 12).
+``python3 -m coemix.benches.opamp offset --point tt`` runs 40 mismatch samples (seeds 1 to 40, the kit's tt corner with its mismatch switch on) with V± loaded by the quad's mean current, and reads out_p − out_n. It also sums the current of the sources less the sinks into each virtual ground and multiplies their difference by the sample's own R_F, which is the sources' share (finding 12). With ``--size NAMES=W,L`` (repeatable) the op and offset benches run a copy of the op-amp whose named devices have their width and length multiplied, for trials of the sizes (doc/signal_path.rst).
 
 =====  =======  =================  ==================  =================  ==================  ==============
 Point  Samples  Offset mean (mV)   Offset sigma (mV)   Sources mean (mV)  Sources sigma (mV)  Target (mV)
