@@ -123,16 +123,16 @@ Benches
 
 Every bench is a Jinja2 ngspice deck (``coemix/templates/opamp_*.sp.j2``) with its own reduction in ``coemix/benches/opamp.py``, and prints one line per point. The points are the specification's five corners at 27 °C and 0.6 V (ss with high resistors and capacitors, ff with low), and the crossings of the budget:
 
-==============  =======  =========  ========  ====================  ==========
-Point           Process  Temp (°C)  VDD (V)   Resistors, capacitors  vbody (V)
-==============  =======  =========  ========  ====================  ==========
-ss_cold_low     ss       0          0.57      nominal               0.45
-sf_cold_low     sf       0          0.57      nominal               0.30
-fs_cold_low     fs       0          0.57      low                   0.50
-ff_hot_high     ff       85         0.63      low                   0.00
-fs_hot_high     fs       85         0.63      nominal               0.15
-ff_hot_low      ff       85         0.57      low                   0.10
-==============  =======  =========  ========  ====================  ==========
+===========  =======  =========  =======  =====================  =========
+Point        Process  Temp (°C)  VDD (V)  Resistors, capacitors  vbody (V)
+===========  =======  =========  =======  =====================  =========
+ss_cold_low  ss       0          0.57     nominal                0.45
+sf_cold_low  sf       0          0.57     nominal                0.30
+fs_cold_low  fs       0          0.57     low                    0.50
+ff_hot_high  ff       85         0.63     low                    0.00
+fs_hot_high  fs       85         0.63     nominal                0.15
+ff_hot_low   ff       85         0.57     low                    0.10
+===========  =======  =========  =======  =====================  =========
 
 fs_cold_low with low resistors is the crossing of design-review finding 10, and ff_hot_low is the specification's fast and hot crossing at 0.57 V. vbody is the tuned value of the study's sweep or of the upper-supply case, and it matters only to the benches that load the op-amp with the quad. The bias pin is driven with the planned reference current, 0.3 V across 30 units of the kit resistor, copied into ibias by an ideal current-controlled source. It follows the resistor's corner as the reference's current will, and is flat over temperature. The reference itself stays open (``coemix:cell:reference``).
 
