@@ -134,7 +134,7 @@ fs_hot_high  fs       85         0.63     nominal                0.15
 ff_hot_low   ff       85         0.57     low                    0.10
 ===========  =======  =========  =======  =====================  =========
 
-fs_cold_low with low resistors is the crossing of design-review finding 10, and ff_hot_low is the specification's fast and hot crossing at 0.57 V. vbody is the tuned value of the study's sweep or of the upper-supply case, and it matters only to the benches that load the op-amp with the quad. The bias pin is driven with the planned reference current, 0.3 V across 30 units of the kit resistor, copied into ibias by an ideal current-controlled source. It follows the resistor's corner as the reference's current will, and is flat over temperature. The reference itself stays open (``coemix:cell:reference``).
+fs_cold_low with low resistors is the crossing of design-review finding 10, and ff_hot_low is the specification's fast and hot crossing at 0.57 V. vbody is the tuned value of the study's sweep or of the upper-supply case, and it matters only to the benches that load the op-amp with the quad. The bias pin is driven with the planned reference current, 0.3 V across 30 units of the kit resistor, copied into ibias by an ideal current-controlled source. It follows the resistor's corner as the reference's current will, and is flat over temperature. The reference now exists at schematic level (doc/reference.rst), and the signal-path benches bias the op-amp from it. These benches still use the planned source (``coemix:reference:opamp_bias``).
 
 Each command runs all eleven points (``--point`` picks some), and ``--runs DIR`` keeps the run folders.
 
