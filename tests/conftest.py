@@ -13,3 +13,18 @@ def fake_ngspice(tmp_path):
         script.chmod(0o755)
         return str(script)
     return make
+
+
+@pytest.fixture
+def replaced():
+    """Copy a device, resistor or capacitor list with one entry's fields changed by position (f6=... sets field 6)."""
+    def copy(entries, name, **changes):
+        out = []
+        for entry in entries:
+            entry = list(entry)
+            if entry[0] == name:
+                for index, value in changes.items():
+                    entry[int(index[1:])] = value
+            out.append(tuple(entry))
+        return out
+    return copy

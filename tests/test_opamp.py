@@ -15,18 +15,6 @@ NEEDS_KIT = pytest.mark.skipif(not os.environ.get("PDK_ROOT"), reason="needs the
 HEADER = "time_s,current_p_a,current_n_a,node_p_v,node_n_v"
 
 
-def replaced(entries, name, **changes):
-    """A copy of a device, resistor or capacitor list with one entry's fields changed by position."""
-    out = []
-    for entry in entries:
-        entry = list(entry)
-        if entry[0] == name:
-            for index, value in changes.items():
-                entry[int(index[1:])] = value
-        out.append(tuple(entry))
-    return out
-
-
 def element_lines(netlist, prefix):
     return [line.split() for line in netlist.splitlines() if line.startswith(prefix)]
 
@@ -44,7 +32,7 @@ def test_duplicate_name_raises():
 
 
 @pytest.mark.parametrize("length, good", [(0.34, False), (0.35, True)])
-def test_pfet_length_limit(length, good):
+def test_pfet_length_limit(length, good, replaced):
     opamp = OpAmp(mos=replaced(OpAmp().mos, "mpr", f7=length))
     if good:
         opamp.check()
@@ -54,7 +42,7 @@ def test_pfet_length_limit(length, good):
 
 
 @pytest.mark.parametrize("width, good", [(MIN_W - 0.01, False), (MIN_W, True)])
-def test_nfet_width_limit(width, good):
+def test_nfet_width_limit(width, good, replaced):
     opamp = OpAmp(mos=replaced(OpAmp().mos, "mka", f6=width))
     if good:
         opamp.check()
@@ -63,23 +51,23 @@ def test_nfet_width_limit(width, good):
         opamp.check()
 
 
-def test_unknown_device_type_raises():
+def test_unknown_device_type_raises(replaced):
     with pytest.raises(ValueError, match="not n or p"):
         OpAmp(mos=replaced(OpAmp().mos, "mb", f1="q")).check()
 
 
 @pytest.mark.parametrize("units", [0, 1.5, True, "2", None])
-def test_resistor_units_raise(units):
+def test_resistor_units_raise(units, replaced):
     with pytest.raises(ValueError, match="whole number of units"):
         OpAmp(resistors=replaced(OpAmp().resistors, "rz", f3=units)).netlist()
 
 
-def test_one_unit_resistor_passes():
+def test_one_unit_resistor_passes(replaced):
     OpAmp(resistors=replaced(OpAmp().resistors, "rz", f3=1)).check()
 
 
 @pytest.mark.parametrize("side, good", [(MIM_MIN - 0.01, False), (MIM_MIN, True)])
-def test_capacitor_side_limit(side, good):
+def test_capacitor_side_limit(side, good, replaced):
     opamp = OpAmp(capacitors=replaced(OpAmp().capacitors, "cca", f3=side))
     if good:
         opamp.check()
@@ -91,7 +79,7 @@ def test_capacitor_side_limit(side, good):
 @pytest.mark.parametrize("net", ["1da", "d-a", "", "d a", None])
 @pytest.mark.parametrize("list_name, name, field", [("mos", "mn1a", "f2"), ("resistors", "rca", "f1"),
                                                     ("capacitors", "cca", "f2")])
-def test_bad_net_name_raises(list_name, name, field, net):
+def test_bad_net_name_raises(list_name, name, field, net, replaced):
     entries = replaced(getattr(OpAmp(), list_name), name, **{field: net})
     with pytest.raises(ValueError, match=f"{name} net"):
         OpAmp(**{list_name: entries}).netlist()

@@ -17,18 +17,6 @@ KIT_DEVICES = {"nfet_01v8_lvt", "pfet_01v8_lvt", "nfet_01v8", "pfet_01v8", "res_
 TT = bench.make_point("tt", 27, 0.6)
 
 
-def replaced(entries, name, **changes):
-    """A copy of a device or resistor list with one entry's fields changed by position."""
-    out = []
-    for entry in entries:
-        entry = list(entry)
-        if entry[0] == name:
-            for index, value in changes.items():
-                entry[int(index[1:])] = value
-        out.append(tuple(entry))
-    return out
-
-
 def body_lines(netlist):
     lines = netlist.splitlines()
     start = next(i for i, line in enumerate(lines) if line.startswith(".subckt"))
@@ -72,7 +60,7 @@ def test_every_pfet_at_least_035():
 
 
 @pytest.mark.parametrize("length, good", [(0.34, False), (0.35, True)])
-def test_pfet_length_limit(length, good):
+def test_pfet_length_limit(length, good, replaced):
     reference = Reference(mos=replaced(Reference().mos, "mp1", f7=length))
     if good:
         reference.check()

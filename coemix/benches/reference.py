@@ -64,15 +64,13 @@ def make_point(corner, temp, vdd):
     return Point(f"{corner}_{temp:g}c_{vdd:g}v", base.process, temp, vdd, base.res, base.cap)
 
 
-def op_points():
-    """Every corner at 0, 27 and 85 C with 0.6 V, then at 0 and 85 C with 0.57 and 0.63 V."""
-    points = [make_point(corner, temp, 0.6) for corner in CORNERS for temp in TEMPS]
-    points += [make_point(corner, temp, vdd) for corner in CORNERS for temp in EXTREME_TEMPS for vdd in SUPPLIES]
-    return points
-
-
 def extreme_points():
     return [make_point(corner, temp, vdd) for corner in CORNERS for temp in EXTREME_TEMPS for vdd in SUPPLIES]
+
+
+def op_points():
+    """Every corner at 0, 27 and 85 C with 0.6 V, then at 0 and 85 C with 0.57 and 0.63 V."""
+    return [make_point(corner, temp, 0.6) for corner in CORNERS for temp in TEMPS] + extreme_points()
 
 
 def cold_points():

@@ -147,11 +147,15 @@ class OpAmp:
             need_name("OpAmp", f"{name} net", b)
             need_number("OpAmp", f"{name} side", side, MIM_MIN)
 
+    def finger_width(self, kind):
+        """The widest finger of a device type."""
+        return FINGER_W
+
     def fingers(self):
-        """Every device split into equal fingers of at most FINGER_W."""
+        """Every device split into equal fingers of at most its type's finger width."""
         out = {}
         for name, kind, drain, gate, source, body, w, l in self.mos:
-            count = max(1, math.ceil(w / FINGER_W - 1e-9))
+            count = max(1, math.ceil(w / self.finger_width(kind) - 1e-9))
             width = round(w / count, 3)
             out[name] = [Finger(index, drain, gate, source, body, DEVICES[kind], width, l)
                          for index in range(count)]

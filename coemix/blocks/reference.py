@@ -1,8 +1,7 @@
 # Bias reference schematic
-import math
 from dataclasses import dataclass, field
 
-from .opamp import DEVICES, Finger, OpAmp
+from .opamp import OpAmp
 
 PORTS = ["iopamp", "itune", "vdd", "vss"]
 
@@ -63,15 +62,8 @@ class Reference(OpAmp):
     def ports(self):
         return list(PORTS)
 
-    def fingers(self):
-        """Every device split into equal fingers of at most FINGER of its type."""
-        out = {}
-        for name, kind, drain, gate, source, body, w, l in self.mos:
-            count = max(1, math.ceil(w / FINGER[kind] - 1e-9))
-            width = round(w / count, 3)
-            out[name] = [Finger(index, drain, gate, source, body, DEVICES[kind], width, l)
-                         for index in range(count)]
-        return out
+    def finger_width(self, kind):
+        return FINGER[kind]
 
     def count(self, name):
         return len(self.fingers()[name])

@@ -1,4 +1,5 @@
 * reference hand check: source slope of mn2 and the resistor unit
+{% import "reference_parts.sp.j2" as reference %}
 {{ header }}
 .temp {{ temp }}
 vground vss 0 0
@@ -6,7 +7,7 @@ vgate gate 0 {{ gate }}
 vdrain drain 0 {{ drain }}
 vsource source 0 0
 {% for f in fingers %}
-Xmn2_{{ f.index }} drain gate source vss sky130_fd_pr__{{ f.model }} w={{ f.w }} l={{ f.l }} ad={{ "%.4g" | format(f.area) }} as={{ "%.4g" | format(f.area) }} pd={{ "%.4g" | format(f.perimeter) }} ps={{ "%.4g" | format(f.perimeter) }}
+{{ reference.fet("mn2", f, "drain", "gate", "source", "vss") | trim }}
 {% endfor %}
 * one resistor unit at the core's voltage per unit
 vunit unit 0 {{ unit_volts }}
