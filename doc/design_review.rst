@@ -191,3 +191,8 @@ These findings come from drawing the op-amp, the reference and the tuning loop a
      - medium
      - ``TuningLoop`` holds the drawn fingers and the held-off device ``mis``, and the layout's generator refuses a loop whose mis differs from the fingers that the mirror holds off. The mirror cannot be drawn common-centroid in the 2 µm fingers. The target at tt falls by 1.2 %, and every point of the op bench meets or misses as before.
      - ``tests/test_tuning_loop_layout.py`` compares the block's loop with the drawn cell finger by finger. ``python3 -m coemix.benches.tuning_loop extracted`` at commit 9deefee: schematic and extraction within 3 mV of vbody at every point.
+   * - L7
+     - With the drawn op-amp in place of its schematic, the block fails the products row at sf, 0 °C, 0.57 V.
+     - high
+     - Open. The drawn op-amp's R_F loop lacks phase margin.
+     - ``mixer:spec:products``, ``coemix:opamp_layout:loop_margin``.

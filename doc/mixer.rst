@@ -80,6 +80,10 @@ gain_low_supply (V/V), stretch   ≥ 0.5 at 0.5 V   0.786    0.770    0.810    0
 gain_ratio_rg_removed, stretch   ≥ 5              186.6    319.1    193.9    97.9     198.8    met
 ===============================  ===============  =======  =======  =======  =======  =======  ==================
 
+The table is the schematic's. With the drawn op-amp's extraction in place of its schematic, its R_F loop (``coemix:opamp_layout:loop_margin``) raises the gain and lowers the bandwidth at every corner, and the block fails the products row at two crossings (see Crossings).
+
+The gain_ratio_rg_removed row stands with both R_G returned to one floating net, which leaves 2 R_G between C+ and C−. That gives a far larger ratio than opening each R_G on its own, which is the removal in the reference paper (A Very Low Voltage Mixer for Baseband Wireless Sensor Applications, section 4), with α approaching infinity.
+
 The offset row is judged at tt alone, over 40 mismatch samples, and its worst end is given. The 40 samples (seeds 1 to 40) have a mean of 2.63 mV and a sigma of 12.41 mV, and lie between −22.30 and 38.37 mV, so mean ± 3σ is −34.61 to 39.88 mV and the schematic meets the row by 0.12 mV. The margin is that small because most of the spread is the op-amp's own offset (``coemix:opamp:offset``, doc/opamp.rst). The samples are not those of the earlier run at commit 2bff58a (mean 2.13 mV, sigma 12.77 mV, 40.46 mV at the upper end, missed by 0.46 mV): the loop's mirror now has more fingers, so each seed draws a different set of device deviations. Every row still fails as a row, for want of an extracted netlist, and ``signoff/pending`` lists each (``mixer:spec:*``).
 
 The one-sided R_G cut of the design review's finding 7 is ``python3 -m coemix.benches.signal_path rg_one_side``. It runs the mix deck on the whole block with only the p side's R_G returned to a floating net. The table is from that command at the five corners at commit 5fe08c0; the run crashed at sf and fs because a template was edited under it, and the table is from its second run at commit feeaa61 with the same deck.
@@ -149,6 +153,8 @@ ff_high_passives   ff, 27 °C, 0.6 V, high res, cap   0.246      0.008         0
 - At ff, 85 °C, 0.63 V the loop holds vbody at 0.061 V, a few mV over its lower rail, with its replica within 2 % of the target (doc/tuning_loop.rst), and the block meets every row.
 - At sf, 85 °C, 0.63 V with high resistors the loop sits on its lower rail and the rejection is 18.4 dB against 25 dB. A probe on a copy of the block whose vbody is held by a source in place of the loop's output (a script outside the project; an ideal source, so not a design) gave 17.2 dB at 0.1 V, 18.4 at 0.055 V, 19.2 at 0.03 V and 20.3 dB at 0 V. The 0.055 V point agrees with the loop's run. Lowering the loop's rail to 0 V would gain 2 dB. Extrapolated, the row needs vbody near −0.15 V, which no loop between vss and vdd can make. This crossing stays in ``signoff/pending`` (``coemix:crossing:sf_hot_0v63``) with its figure.
 - The hot runs simulate the resistors near their 25 °C value (``coemix:kit:res_xhigh_po_temperature``).
+
+The crossings bench runs the schematic cells only, and it has no point at sf, 0 °C, 0.57 V. With the drawn op-amp in place of its schematic, the block fails the products row at sf, 0 °C, 0.57 V, and it misses the row at sf, 85 °C, 0.63 V with high resistors by more than the table's figure.
 
 Run time
 --------

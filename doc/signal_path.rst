@@ -169,7 +169,7 @@ The running bench reads the shift at 3.49 times the stopped value, against at le
 Both R_G removed
 ~~~~~~~~~~~~~~~~
 
-``python3 -m coemix.benches.signal_path rg_removed --point tt`` runs the mix deck on the signal path and on a copy of the core's netlist in which the shared R_G strap ends on a floating net, which is the paper's R_G removed case and the ``rg_strap_open`` fault.
+``python3 -m coemix.benches.signal_path rg_removed --point tt`` runs the mix deck on the signal path and on a copy of the core's netlist in which the shared R_G strap ends on a floating net, as in the ``rg_strap_open`` fault. That leaves 2 R_G between C+ and C−, so it is not the reference paper's removal of each R_G (α approaching infinity).
 
 =====  =====  ==================  ==========
 Point  gain   gain, R_G removed   gain_ratio
@@ -177,7 +177,7 @@ Point  gain   gain, R_G removed   gain_ratio
 tt     0.922  0.0068              135
 =====  =====  ==================  ==========
 
-The stretch row asks for a ratio of 5. The gain falls much further than the design review's 0.05 to 0.07 V/V, which assumed ideal virtual grounds. Without R_G, node C sits near VDD/2, above V±, so the rf bias current flows into the virtual grounds and the op-amp's small sinks cannot take it. V± then rise to C, and the quad stops conducting. This run was made with the first op-amp and was not repeated with the second.
+The stretch row asks for a ratio of 5. The gain falls much further than the design review's 0.05 to 0.07 V/V, which assumed ideal virtual grounds. With the strap cut, node C sits near VDD/2, above V±, so the rf bias current flows into the virtual grounds and the op-amp's small sinks cannot take it. V± then rise to C, and the quad stops conducting. This run was made with the first op-amp and was not repeated with the second.
 
 Cross-checks
 ~~~~~~~~~~~~
